@@ -1,0 +1,41 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
+
+.PHONY: all build logic kit sim pytest signoff test clean
+
+all: build
+
+build: logic kit
+
+logic: build/logic/wrapper.so
+
+build/logic/wrapper.so: rtl/wrapper.v rtl/calibration.sv
+	rm -rf build/logic && mkdir -p build/logic
+	cd build/logic && ngspice vlnggen ../../rtl/wrapper.v ../../rtl/calibration.sv
+	test -f $@
+
+kit: build/kit/stdcells.spice
+
+build/kit/stdcells.spice: scripts/kit_cells.py
+	$(PYTHON) scripts/kit_cells.py $@
+
+sim: build
+	signoff sim signoff/newtrak.toml sine --corner $(CORNER)
+	$(PYTHON) -m newtrak.plot sine build/signoff/newtrak.sim.sine/spec/sine/$(CORNER) \
+		doc/figures/sine_$(CORNER).png "schematic, sine bench, $(CORNER), make sim"
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -e; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config; \
+	done
+
+test: build pytest signoff
+
+clean:
+	rm -rf build

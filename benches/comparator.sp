@@ -1,0 +1,65 @@
+newtrak comparator: window, centre and delay on a 4 mV/ns ramp at three input levels
+.include spice/comparator.spice
+.include spice/bias.spice
+.param code=16
+
+* sense and sref around the common mode, each through the current sense source resistance
+vcm out vss 0.9
+vdiff sense_src out pwl(0 -50m 2n -50m 19.5n 20m 820n 44m 836n -20m 1636n -44m 1638n -50m 1640n -50m 1665n 50m 1675n 50m 1700n -50m)
+rsense sense_src sense 175
+rsref out sref 175
+
+xc vcmp vss sense sref t0 t1 t2 t3 t4 cal ib_comp cmp comparator
+ccmp cmp vss 30f
+vt0 t0 vss {vdd*(floor(code/1)%2)}
+vt1 t1 vss {vdd*(floor(code/2)%2)}
+vt2 t2 vss {vdd*(floor(code/4)%2)}
+vt3 t3 vss {vdd*(floor(code/8)%2)}
+vt4 t4 vss {vdd*(floor(code/16)%2)}
+vcal cal vss 0
+
+xb vdd vss vdd vdd vdd ib_comp vdd bias
+vd vdd vss {vdd}
+vcc vcmp vdd 0
+vs vss 0 0
+
+.control
+set num_threads=1
+foreach level 0p4 0p9 1p4
+  if $level eq 0p4
+    alter vcm dc = 0.4
+  end
+  if $level eq 0p9
+    alter vcm dc = 0.9
+  end
+  if $level eq 1p4
+    alter vcm dc = 1.4
+  end
+  tran 0.1n 1700n
+  let vd_mv = v(sense_src,out)*1000
+  let vh = v(vdd)/2
+
+  * edges on the 0.03 mV/ns stretches, about 0.5 mV beyond the static trip
+  meas tran edge_up find vd_mv when v(cmp)=vh rise=1 from=19.5n to=820n
+  meas tran edge_down find vd_mv when v(cmp)=vh fall=1 from=836n to=1636n
+
+  * 4 mV/ns ramp through each edge
+  meas tran t_in_up when vd_mv=edge_up rise=1 from=1640n
+  meas tran t_out_up when v(cmp)=vh rise=1 from=1640n
+  meas tran t_in_down when vd_mv=edge_down fall=1 from=1675n
+  meas tran t_out_down when v(cmp)=vh fall=1 from=1675n
+  let window_mv = edge_up-edge_down
+  let centre_mv = (edge_up+edge_down)/2
+  let delay_up_ns = (t_out_up-t_in_up)*1e9
+  let delay_down_ns = (t_out_down-t_in_down)*1e9
+  echo "window_mv_cm$level = $&window_mv"
+  echo "centre_mv_cm$level = $&centre_mv"
+  echo "delay_up_ns_cm$level = $&delay_up_ns"
+  echo "delay_down_ns_cm$level = $&delay_down_ns"
+end
+
+op
+let isupply_ma = -i(vcc)*1000
+echo "isupply_ma = $&isupply_ma"
+.endc
+.end

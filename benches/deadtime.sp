@@ -1,0 +1,125 @@
+newtrak power stage: dead times, delay, switch resistance and idle current
+.include spice/bias.spice
+.include spice/power_stage.spice
+.param vout=0.6 period=100n toff=0.8u
+
+* supplies, one per instance
+vdb vddb 0 {vdd}
+vd1 vdd1 0 {vdd}
+vd2 vdd2 0 {vdd}
+vd3 vdd3 0 {vdd}
+vd4 vdd4 0 {vdd}
+vd5 vdd5 0 {vdd}
+
+* bias
+xb vddb 0 vddb ib_la ib_sense ib_comp ib_drv bias
+xll ib_la ib_la vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb2 vddb 0 vddb ibh ibl spare1 spare2 bias
+xls1 spare1 spare1 vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xls2 spare2 spare2 vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* switching stage into the inductor
+vcmp cmp 0 pulse(0 {vdd} 20n 100p 100p {period/2-100p} {period})
+ven sw_en 0 pwl(0 {vdd} {toff} {vdd} {toff+100p} 0)
+xps vdd1 0 cmp sw_en ib_drv lx out power_stage
+lbuck lx lm 2.2u
+rbuck lm out 6.9
+rhold out oh 1
+vhold oh 0 {vout}
+chold out 0 24p
+
+* switching stage with lx open, for the drive energy
+xpe vdd5 0 cmp vdd5 ib_sense lxe oute power_stage
+voute oute 0 {vout}
+
+* idle stage, for supply current and lx capacitance
+xpi vdd4 0 cmp 0 ib_comp lxi outi power_stage
+vlxi lxi 0 dc {vout} ac 1
+vouti outi 0 {vout}
+
+* static stages for switch resistance
+xph vdd2 0 vdd2 vdd2 ibh lxh outh power_stage
+vlxh lxh 0 {vdd-0.1}
+vouth outh 0 {vout}
+xpl vdd3 0 0 vdd3 ibl lxl outl power_stage
+vlxl lxl 0 0.1
+voutl outl 0 {vout}
+
+* threshold replicas, one finger of each switch
+vgr gr 0 pwl(0 0 1u 1.2)
+vdr dr 0 0.1
+xrn dr gr 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vsr sr 0 {vdd}
+vgp gp 0 pwl(0 {vdd} 1u {vdd-1.2})
+vdp dp 0 {vdd-0.1}
+xrp dp gp sr sr sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+.control
+set num_threads=1
+option method=gear
+
+* switch resistance and idle
+op
+let r_hs = 0.1 / i(vlxh)
+let r_ls = -0.1 / i(vlxl)
+let i_idle_ua = -i(vd4) * 1e6
+echo "r_hs = $&r_hs"
+echo "r_ls = $&r_ls"
+echo "i_idle_ua = $&i_idle_ua"
+let vdrop_ib_drv = v(vdd1) - v(ib_drv)
+echo "vdrop_ib_drv = $&vdrop_ib_drv"
+ac lin 1 10meg 10meg
+let c_lx_idle_pf = -imag(i(vlxi)) / (2 * 3.14159265 * 10e6) * 1e12
+echo "c_lx_idle_pf = $&c_lx_idle_pf"
+
+* switching
+tran 10p 1u 0 40p
+let vdd_v = v(vdd1)[0]
+
+* switch thresholds at 100 nA per square, from the ramped replicas
+meas tran vtn find v(gr) when i(vdr)=-3.333u
+let idp = -i(vsr)
+meas tran vgp_on find v(gp) when idp=3.333u
+let vtp = vdd_v - vgp_on
+echo "vtn = $&vtn"
+echo "vtp = $&vtp"
+let thp = vdd_v - vtp
+let thn = vtn
+let vhalf = vdd_v / 2
+let tc = 0.62u
+let tc2 = tc + 80n
+meas tran t_hg_off when v(xps.hg)=thp rise=1 from=$&tc
+meas tran t_lg_on when v(xps.lg)=thn rise=1 from=$&tc
+meas tran t_lg_off when v(xps.lg)=thn fall=1 from=$&tc2
+meas tran t_hg_on when v(xps.hg)=thp fall=1 from=$&tc2
+let dead_hs_to_ls_ns = (t_lg_on - t_hg_off) * 1e9
+let dead_ls_to_hs_ns = (t_hg_on - t_lg_off) * 1e9
+echo "dead_hs_to_ls_ns = $&dead_hs_to_ls_ns"
+echo "dead_ls_to_hs_ns = $&dead_ls_to_hs_ns"
+meas tran t_cmp_fall when v(cmp)=vhalf fall=1 from=$&tc
+meas tran t_lx_fall when v(lx)=vhalf fall=1 from=$&tc
+meas tran t_cmp_rise when v(cmp)=vhalf rise=1 from=$&tc2
+meas tran t_lx_rise when v(lx)=vhalf rise=1 from=$&tc2
+let delay_fall_ns = (t_lx_fall - t_cmp_fall) * 1e9
+let delay_rise_ns = (t_lx_rise - t_cmp_rise) * 1e9
+echo "delay_fall_ns = $&delay_fall_ns"
+echo "delay_rise_ns = $&delay_rise_ns"
+meas tran il_avg avg i(lbuck) from=0.62u to=0.72u
+let il_avg_ma = il_avg * 1e3
+echo "il_avg_ma = $&il_avg_ma"
+
+* drive energy per cycle, lx open, the lx wiring and junctions included
+meas tran q5 integ i(vd5) from=0.62u to=0.72u
+meas tran iq5 avg i(vd4) from=0.62u to=0.72u
+let e_cycle_pj = -(q5 - iq5 * 100n) * vdd_v * 1e12
+echo "e_cycle_pj = $&e_cycle_pj"
+
+* ringing after sw_en falls
+meas tran ring_pp_0_50n pp v(lx) from=0.802u to=0.85u
+meas tran ring_pp_50_100n pp v(lx) from=0.85u to=0.9u
+meas tran ring_pp_100_200n pp v(lx) from=0.9u to=1u
+echo "ring_pp_0_50n = $&ring_pp_0_50n"
+echo "ring_pp_50_100n = $&ring_pp_50_100n"
+echo "ring_pp_100_200n = $&ring_pp_100_200n"
+.endc
+.end

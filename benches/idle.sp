@@ -1,0 +1,41 @@
+newtrak idle: supply current after calibration, switching off, 24 pF only
+.include spice/bias.spice
+.include spice/linear_stage.spice
+.include spice/comparator.spice
+.include spice/power_stage.spice
+.include spice/newtrak.spice
+
+* power-up from a supply ramp, so no operating point is needed
+vsupply vdd 0 pwl(0 0 1u {vdd})
+
+venv envsrc 0 0.45
+renv envsrc env 50
+cenv env 0 0.2p
+
+vclock clksrc 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+rclock clksrc clk 100
+ven ensrc 0 pwl(0 0 1.51u 0 1.511u {vdd})
+ren ensrc en 100
+vbuck buck_en 0 0
+
+xdut vdd 0 env out lx en clk buck_en ready newtrak
+
+linductor lx lxr 2.2u
+rinductor lxr out 6.9
+cpa out 0 24p
+
+.control
+set num_threads=1
+save v(ready) i(vsupply)
+tran 1n 20u 0 5n uic
+meas tran ready_at when v(ready)=0.9 rise=1
+if ready_at > 18u
+  echo "idle: not ready before the window"
+  quit 1
+end
+* whole clock cycles after ready, so the logic's edges are averaged in
+meas tran isupply avg i(vsupply) from=18u to=20u
+let iq = -isupply * 1e3
+echo "iq_ma = $&iq"
+.endc
+.end

@@ -1,0 +1,11 @@
+.include linear_amplifier.spice
+.include current_sense.spice
+
+.subckt linear_stage vdd vss env out outs ib_la cal ib_sense sense sref
+xamp vdd vss env out outs ib_la gp gn linear_amplifier
+xsense vdd vss gp gn out cal ib_sense sense sref current_sense
+
+* replicas sit beside the output fingers, so gp and gn run the width of the stage
+cwire_gp gp vss 20f
+cwire_gn gn vss 20f
+.ends linear_stage

@@ -1,0 +1,71 @@
+.subckt power_stage_inv in out vdd vss wn=0.42 wp=0.84 nfn=1 nfp=1
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nfn} ad={0.29*wn/nfn*(nfn/2+1)} as={0.29*wn/nfn*(nfn/2+1)} pd={2*(wn/nfn+0.29)*(nfn/2+1)} ps={2*(wn/nfn+0.29)*(nfn/2+1)}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nfp} ad={0.29*wp/nfp*(nfp/2+1)} as={0.29*wp/nfp*(nfp/2+1)} pd={2*(wp/nfp+0.29)*(nfp/2+1)} ps={2*(wp/nfp+0.29)*(nfp/2+1)}
+.ends
+
+.subckt power_stage_nand3 a b c y vdd vss wn=1.2 wp=0.84
+xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends
+
+.subckt power_stage vdd vss cmp sw_en ib_drv lx out
+
+* inputs
+xicmp cmp cmpb vdd vss power_stage_inv wn=0.42 wp=0.84
+xien1 sw_en enb vdd vss power_stage_inv wn=0.42 wp=0.84
+xien2 enb en vdd vss power_stage_inv wn=0.42 wp=0.84
+
+* delay bias
+xpd ib_drv ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the usual consumer diode, more headroom for the bias sink
+xpc nbias ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* high-side off sense and delay
+* the sense inverter is skewed to trip high, near where the pmos switch stops conducting
+xshs hg hgb vdd vss power_stage_inv wn=0.42 wp=3
+xdhs1 ua ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ starve, 10 uA
+xdhs2 u1 hgb ua vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdhs3 u1 hgb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xchs u1 vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 12 fF, sets the dead time with the 10 uA starve current
+xbhs1 u1 u1b vdd vss power_stage_inv wn=0.42 wp=0.84
+xbhs2 u1b hs_off vdd vss power_stage_inv wn=0.42 wp=0.84
+
+* low-side off sense and delay
+* the sense inverter is skewed to trip low, near the nmos switch threshold
+xsls lg lgb vdd vss power_stage_inv wn=2 wp=0.42
+xdls1 u2 lgb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdls2 u2 lgb ub vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdls3 ub nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 10 uA
+xcls u2 vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ smaller, this edge has more logic delay
+xbls1 u2 ls_off vdd vss power_stage_inv wn=0.42 wp=0.84
+
+* high-side driver
+xnhs cmp en ls_off hsn vdd vss power_stage_nand3 wn=1.2 wp=0.84
+xhd1 hsn hd1 vdd vss power_stage_inv wn=2 wp=4
+xhd2 hd1 hd2 vdd vss power_stage_inv wn=10 wp=20 nfn=2 nfp=4
+xhd3 hd2 hd3 vdd vss power_stage_inv wn=50 wp=100 nfn=10 nfp=20
+xhd4 hd3 hg vdd vss power_stage_inv wn=250 wp=500 nfn=50 nfp=100 $ taper 5 into the 5.6 pF switch gate
+cwhg hg vss 150f $ estimated wire load
+
+* low-side driver
+xnls cmpb en hs_off lsn vdd vss power_stage_nand3 wn=1.2 wp=0.84
+xld1 lsn ld1 vdd vss power_stage_inv wn=3 wp=6
+xld2 ld1 ld2 vdd vss power_stage_inv wn=15 wp=30 nfn=3 nfp=6
+xld3 ld2 lg vdd vss power_stage_inv wn=75 wp=150 nfn=15 nfp=30 $ taper 5 into the 2.2 pF switch gate
+cwlg lg vss 100f $ estimated wire load
+
+* switches
+xhs lx hg vdd vdd sky130_fd_pr__pfet_01v8 w=3100 l=0.15 nf=620 ad=451 as=451 pd=3290 ps=3290 $ 1.44 ohm at ss_hot with 1.62 V drive, limit 1.5
+xls lx lg vss vss sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=240 ad=175 as=175 pd=1280 ps=1280 $ 0.96 ohm at ss_hot, limit 1
+cwlx lx vss 300f $ estimated wire load
+
+* anti-ringing switch
+* a transmission gate, since out reaches 1.4 V where an nmos alone would not pass
+xarn lx enb ar vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xarp lx en ar vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrar ar out vss sky130_fd_pr__res_high_po w=1.41 l=2.35 $ 0.8 kohm with the switch, near the lx tank impedance
+.ends
