@@ -25,16 +25,11 @@ vs vss 0 0
 
 .control
 set num_threads=1
+let step = 0
 foreach level 0p4 0p9 1p4
-  if $level eq 0p4
-    alter vcm dc = 0.4
-  end
-  if $level eq 0p9
-    alter vcm dc = 0.9
-  end
-  if $level eq 1p4
-    alter vcm dc = 1.4
-  end
+  let cm = 0.4 + 0.5 * step
+  alter vcm dc = $&cm
+  let step = step + 1
   tran 0.1n 1700n
   let vd_mv = v(sense_src,out)*1000
   let vh = v(vdd)/2
