@@ -24,8 +24,9 @@ otherwise.
        40 mV rms, which breaks the 30 mV tracking limit at ss_hot.
      - About 1.5 mA in the output stage (idle gm2 of at least 45 mS), f_u of at least 250 MHz
        at ss_hot, C1/Cc of at most 0.6, so L_eq stays under 45 nH at ss_hot.
-     - ``sine`` at every corner (rows tracking and tracking_typical); ``benches/blocks/la_zout.sp``
-       prints L_eq at 16 MHz.
+     - ``sine`` at every corner (rows tracking and tracking_typical); the ``zout`` bench prints
+       L_eq at 16 MHz with the idle gm2 (54 nH at tt and 158 nH at ss_hot, over the budget, see
+       the README).
    * - DR-2
      - serious
      - A two-flop synchroniser on cmp in a registered search takes three cycles a bit. Built
@@ -72,7 +73,7 @@ otherwise.
      - minor
      - Dead time from plain gates spreads 2.9 times over the corners.
      - Current-starved non-overlap delay fed from ib_drv.
-     - ``benches/blocks/power_deadtime.sp`` prints both dead times.
+     - The ``deadtime`` bench prints both dead times.
    * - DR-8
      - minor
      - Benches that feed the bias nodes from an ideal source hide the bias block's corner
@@ -85,7 +86,7 @@ otherwise.
        while its input ramps at 1.8 to 4.1 mV/ns.
      - Comparator delay specified on a 4 mV/ns ramp; loop delay budgeted at 8 ns at typical and
        12 ns at ss_hot.
-     - ``benches/blocks/comparator_ramp.sp``.
+     - The ``comparator`` bench, at input levels of 0.4, 0.9 and 1.4 V.
    * - DR-10
      - minor
      - An on-chip hold at VDD/4 gives 0.405 to 0.495 V over the supply.

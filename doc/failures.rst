@@ -21,6 +21,11 @@ PMOS 1.03 V for 1.5 mA, together more than the supply, so both stacks hit the ra
 quiescent current falls to about 50 uA. The phase margin there drops to 25 to 35 degrees, and the
 idle gm2 falls far below 45 mS.
 
+The same fault leaves the idle point short at the other corners too. At 0.9 V out with no DC load
+the output stage carries 1.73 mA at tt but 0.77 mA at ss_hot and 4.96 mA at ff_hot, so idle gm2 is
+42 mS at tt and 21 mS at ss_hot, against 45 mS, and the closed-loop output inductance at 16 MHz is
+54 nH at tt and 158 nH at ss_hot, against 45 nH (the ``zout`` bench).
+
 A second cut replaced the control with a resistor and capacitor between ``gp`` and ``gn``, fed
 from a copy of a one-finger replica stack. It held 0.9 to 2.9 mA over the corners without
 mismatch, but the copy current's mismatch across 80 kohm moves the gate split by tens of

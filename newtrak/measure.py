@@ -84,6 +84,16 @@ def efficiency(time, supply_voltage, supply_current, load_voltage, load_current,
     return float(load / supply), float(supply)
 
 
+def _check_sweep(frequency, values):
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 8 or frequency.shape != values.shape:
+        raise MeasureError("bad frequency sweep")
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(values)):
+        raise MeasureError("bad frequency sweep")
+    return frequency, values
+
+
 def _unwrap_degrees(phase):
     return np.degrees(np.unwrap(np.radians(phase)))
 
@@ -95,12 +105,7 @@ def phase_margins(frequency, loop_gain):
     The phase is unwrapped from the start of the sweep, where T is near the positive real
     axis, so a crossing past -180 degrees gives a negative margin.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if frequency.ndim != 1 or frequency.size < 8 or frequency.shape != loop_gain.shape:
-        raise MeasureError("bad loop-gain sweep")
-    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(loop_gain)):
-        raise MeasureError("bad loop-gain sweep")
+    frequency, loop_gain = _check_sweep(frequency, loop_gain)
     magnitude = 20 * np.log10(np.abs(loop_gain))
     if magnitude[0] <= 0:
         raise MeasureError("loop gain below unity at the start of the sweep")
@@ -118,12 +123,7 @@ def phase_margins(frequency, loop_gain):
 
 def bandwidth_3db(frequency, response):
     """First frequency where |H| falls 3 dB below its low-frequency value."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.ndim != 1 or frequency.size < 8 or frequency.shape != response.shape:
-        raise MeasureError("bad response sweep")
-    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(response)):
-        raise MeasureError("bad response sweep")
+    frequency, response = _check_sweep(frequency, response)
     magnitude = 20 * np.log10(np.abs(response))
     level = magnitude[0] - 3.0
     below = np.nonzero(magnitude < level)[0]

@@ -5,7 +5,7 @@
 xamp vdd vss env out outs ib_la gp gn linear_amplifier
 xsense vdd vss gp gn out cal ib_sense sense sref current_sense
 
-* replicas sit beside the output fingers, so gp and gn run the width of the stage
+* estimated wire loads: the replicas sit beside the output fingers, so gp and gn run the width of the stage
 cwire_gp gp vss 20f
 cwire_gn gn vss 20f
 .ends linear_stage
