@@ -4,18 +4,12 @@ newtrak calibration: enable just after a clock edge, time to ready
 .include spice/comparator.spice
 .include spice/power_stage.spice
 .include spice/newtrak.spice
-
-* power-up from a supply ramp, so no operating point is needed
-vsupply vdd 0 pwl(0 0 1u {vdd})
+.include benches/power_up.spice
 
 venv envsrc 0 0.45
 renv envsrc env 50
 cenv env 0 0.2p
 
-vclock clksrc 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
-rclock clksrc clk 100
-ven ensrc 0 pwl(0 0 1.51u 0 1.511u {vdd})
-ren ensrc en 100
 vbuck buck_en 0 {vdd}
 
 xdut vdd 0 env out lx en clk buck_en ready newtrak

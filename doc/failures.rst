@@ -61,3 +61,13 @@ False drift in the bias start-up
 With the default integration method the first start-up bench showed a drift of several microseconds in
 the consumer currents. It disappears with gear integration and a tighter reltol, so it was a
 numerical artefact of the bench, not of the circuit.
+
+Trim bench aborted on one seed
+------------------------------
+
+On the first whole run the trim bench at ff_cold, mismatch seed 6, gave no figure. The operating
+point failed, ngspice fell back to a transient from an unsettled state, and the time step then
+collapsed at the logic's input bridge on cmp. The comparator's hysteresis and the logic's state
+leave the cold circuit without one DC solution, so the whole-circuit benches now start from a
+supply ramp with ``uic``, as the chip powers up, and need no operating point
+(``benches/power_up.spice``). The same seed then gives 0.22 mA.
