@@ -9,7 +9,7 @@ venv envsrc 0 {venv} ac 1
 renv envsrc env 50
 cenv env 0 0.2p
 
-xlinear vdd 0 env out out ib_la cal ib_sense sense sref linear_stage
+xlinear vdd 0 env out out ib_la ib_hold cal sense sref linear_stage
 rpa out 0 50
 
 .control

@@ -12,7 +12,7 @@ vd4 vdd4 0 {vdd}
 vd5 vdd5 0 {vdd}
 
 * bias
-xb vddb 0 vddb ib_la ib_sense ib_comp ib_drv bias
+xb vddb 0 vddb ib_la ib_hold ib_comp ib_drv bias
 xll ib_la ib_la vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb2 vddb 0 vddb ibh ibl spare1 spare2 bias
 xls1 spare1 spare1 vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -29,7 +29,7 @@ vhold oh 0 {vout}
 chold out 0 24p
 
 * switching stage with lx open, for the drive energy
-xpe vdd5 0 cmp vdd5 ib_sense lxe oute power_stage
+xpe vdd5 0 cmp vdd5 ib_hold lxe oute power_stage
 voute oute 0 {vout}
 
 * idle stage, for supply current and lx capacitance

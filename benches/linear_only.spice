@@ -15,7 +15,7 @@ vhigh high 0 {vdd}
 
 xcomparator vdd 0 sense sref low low low low high cal ib_comp cmp comparator
 xpower vdd 0 cmp sw_en ib_drv lx out power_stage
-xbias vdd 0 en ib_la ib_sense ib_comp ib_drv bias
+xbias vdd 0 en ib_la ib_hold ib_comp ib_drv bias
 
 linductor lx lxr 2.2u
 rinductor lxr out 6.9

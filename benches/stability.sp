@@ -11,7 +11,7 @@ cenv env 0 0.2p
 
 * the loop is broken between the output (force) and the gain network (sense);
 * the network's 9 kohm against the output's few ohm keeps voltage injection exact
-xlinear vdd 0 env out outs ib_la cal ib_sense sense sref linear_stage
+xlinear vdd 0 env out outs ib_la ib_hold cal sense sref linear_stage
 vprobe outs out dc 0 ac 1
 
 .control

@@ -9,13 +9,13 @@ rtie tie enin 1k
 xbuf_en enin 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 vend ramp_end 0 {0.1+ramp_us}
 
-xbias vdd 0 en ib_la ib_sense ib_comp ib_drv bias
+xbias vdd 0 en ib_la ib_hold ib_comp ib_drv bias
 
 * the consumers' input diodes, with ammeters
 vm_la vdd a_la 0
 xd_la ib_la ib_la a_la vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vm_sense vdd a_sense 0
-xd_sense ib_sense ib_sense a_sense vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vm_hold vdd a_hold 0
+xd_hold ib_hold ib_hold a_hold vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vm_comp vdd a_comp 0
 xd_comp ib_comp ib_comp a_comp vdd sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vm_drv vdd a_drv 0

@@ -1,4 +1,4 @@
-newtrak trim: the search, then a slow sweep of linear-stage current at the chosen and at mid-scale code
+newtrak trim: the search at 0.45 V, then the window's centre at out 0.4, 0.9 and 1.4 V, at the chosen and at mid-scale code
 .include spice/bias.spice
 .include spice/linear_stage.spice
 .include spice/comparator.spice
@@ -8,17 +8,28 @@ newtrak trim: the search, then a slow sweep of linear-stage current at the chose
 
 .param untrimmed=0
 
-venv envsrc 0 0.45
+* envelope: 0.45 V through the search, then the three levels, 2 us each
+venv envsrc 0 pwl(0 0.45 18u 0.45 18.2u 0.2 20u 0.2 20.2u 0.45 22u 0.45 22.2u 0.7)
 renv envsrc env 50
 cenv env 0 0.2p
 
 vbuck buck_en 0 0
 
-xlinear vdd 0 env out out ib_la cal ib_sense sense sref linear_stage
+* the stage's output current is read at its pin
+xlinear vdd 0 env outl out ib_la ib_hold cal sense sref linear_stage
+vstage outl out 0
 xcomparator vdd 0 sense sref trim0 trim1 trim2 trim3 trim4 cal ib_comp cmp comparator
 xpower vdd 0 cmp sw_en ib_drv lx out power_stage
-xbias vdd 0 en ib_la ib_sense ib_comp ib_drv bias
+xbias vdd 0 en ib_la ib_hold ib_comp ib_drv bias
 xlogic vdd 0 clk en cmp buck_en code0 code1 code2 code3 code4 cal sw_en ready calibration_logic
+
+* wire loads of the top cell
+cwire_out out 0 150f
+cwire_lx lx 0 100f
+cwire_sense sense 0 15f
+cwire_sref sref 0 15f
+cwire_cmp cmp 0 10f
+cwire_cal cal 0 10f
 
 * trim from the search, or held at mid-scale (16) for the untrimmed figure
 rcode0 code0 trim0 {untrimmed ? 1g : 1}
@@ -34,45 +45,87 @@ rmid2 low trim2 {untrimmed ? 1 : 1g}
 rmid3 low trim3 {untrimmed ? 1 : 1g}
 rmid4 high trim4 {untrimmed ? 1 : 1g}
 
+* idle power stage with its inductor, and the PA
 linductor lx lxr 2.2u
 rinductor lxr out 6.9
+rpa out 0 50
 cpa out 0 24p
 
-* linear-stage current drawn from out: -8 to +8 mA and back at 1 mA/us
-iload out 0 pwl(0 -8m 18u -8m 34u 8m 50u -8m)
+* at each level a source carries the PA's current, so the stage idles, then a triangle of
+* 40 mA/us takes the stage to -6 mA (cmp low), +6 mA and -6 mA; it sinks beyond its
+* quiescent current for under 0.25 us at a time, which the coupled nmos gate covers
+iassist 0 out pwl(0 0 18u 0 18.2u 8m 19u 8m 19.15u 14m 19.45u 2m 19.75u 14m 19.9u 8m
++ 20u 8m 20.2u 18m 21u 18m 21.15u 24m 21.45u 12m 21.75u 24m 21.9u 18m
++ 22u 18m 22.2u 28m 23u 28m 23.15u 34m 23.45u 22m 23.75u 34m 23.9u 28m 24u 28m)
 
 .control
 set num_threads=1
-save v(cmp) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+save v(cmp) v(ready) v(out) i(vstage) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
-tran 1n 50u 0 5n uic
+tran 1n 24u 0 5n uic
 meas tran ready_at when v(ready)=0.9 rise=1
 if ready_at > 17.9u
-  echo "trim: search not done before the sweep"
+  echo "trim: search not done before the levels"
   quit 1
 end
 let codev = (v(trim4)*16+v(trim3)*8+v(trim2)*4+v(trim1)*2+v(trim0))/v(ready)
 meas tran code find codev at=17.9u
-meas tran up_at when v(cmp)=0.9 rise=1 td=18u
-meas tran down_at when v(cmp)=0.9 fall=1 td=34u
-let trimmed = 0.5 * ((-8 + (up_at - 18u) * 1e6) + (8 - (down_at - 34u) * 1e6))
-let dc = abs(trimmed)
-set trimmed_text = "$&trimmed"
-set dc_text = "$&dc"
 set code_text = "$&code"
+
+* window edges at each level: cmp rises as the sourced current grows, falls as it drops;
+* each edge is taken at its first crossing, because cmp may chatter as it trips
+meas tran up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=19.15u to=19.45u
+meas tran down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=19.45u to=19.75u
+meas tran up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=21.15u to=21.45u
+meas tran down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=21.45u to=21.75u
+meas tran up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=23.15u to=23.45u
+meas tran down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=23.45u to=23.75u
+let centre_0p4 = 500 * (up_0p4 + down_0p4)
+let centre_0p9 = 500 * (up_0p9 + down_0p9)
+let centre_1p4 = 500 * (up_1p4 + down_1p4)
+let window_0p9 = 1000 * (up_0p9 - down_0p9)
+set trimmed_0p4 = "$&centre_0p4"
+set trimmed_0p9 = "$&centre_0p9"
+set trimmed_1p4 = "$&centre_1p4"
+set window_text = "$&window_0p9"
+let worst = abs(centre_0p4)
+if abs(centre_0p9) > worst
+  let worst = abs(centre_0p9)
+end
+if abs(centre_1p4) > worst
+  let worst = abs(centre_1p4)
+end
+set worst_text = "$&worst"
 
 alterparam untrimmed=1
 reset
-tran 1n 50u 0 5n uic
-meas tran mid_up_at when v(cmp)=0.9 rise=1 td=18u
-meas tran mid_down_at when v(cmp)=0.9 fall=1 td=34u
-let untrimmed_centre = 0.5 * ((-8 + (mid_up_at - 18u) * 1e6) + (8 - (mid_down_at - 34u) * 1e6))
+tran 1n 24u 0 5n uic
+meas tran mid_up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=19.15u to=19.45u
+meas tran mid_down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=19.45u to=19.75u
+meas tran mid_up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=21.15u to=21.45u
+meas tran mid_down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=21.45u to=21.75u
+meas tran mid_up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=23.15u to=23.45u
+meas tran mid_down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=23.45u to=23.75u
+let mid_0p4 = 500 * (mid_up_0p4 + mid_down_0p4)
+let mid_0p9 = 500 * (mid_up_0p9 + mid_down_0p9)
+let mid_1p4 = 500 * (mid_up_1p4 + mid_down_1p4)
+let mid_worst = abs(mid_0p4)
+if abs(mid_0p9) > mid_worst
+  let mid_worst = abs(mid_0p9)
+end
+if abs(mid_1p4) > mid_worst
+  let mid_worst = abs(mid_1p4)
+end
 
-let before = abs(untrimmed_centre)
-echo "dc_current_ma = $dc_text"
-echo "untrimmed_ma = $&before"
+echo "dc_current_ma = $worst_text"
+echo "untrimmed_ma = $&mid_worst"
 echo "trim_code = $code_text"
-echo "centre_trimmed_ma = $trimmed_text"
-echo "centre_untrimmed_ma = $&untrimmed_centre"
+echo "centre_ma_out0p4 = $trimmed_0p4"
+echo "centre_ma_out0p9 = $trimmed_0p9"
+echo "centre_ma_out1p4 = $trimmed_1p4"
+echo "window_ma_out0p9 = $window_text"
+echo "untrimmed_centre_ma_out0p4 = $&mid_0p4"
+echo "untrimmed_centre_ma_out0p9 = $&mid_0p9"
+echo "untrimmed_centre_ma_out1p4 = $&mid_1p4"
 .endc
 .end

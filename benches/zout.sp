@@ -10,23 +10,39 @@ renv envsrc env 50
 cenv env 0 0.2p
 
 * no DC load: in tracking the buck carries it, so the linear stage sits at its idle point
-xlinear vdd 0 env out out ib_la cal ib_sense sense sref linear_stage
+xlinear vdd 0 env out out ib_la ib_hold cal sense sref linear_stage
 
 * the buck's ripple frequency, injected as a current into out
 iprobe 0 out dc 0 ac 1
 
 .control
 set num_threads=1
-op
-* idle output transconductance; device names need signoff sim --schematic
-let gm2 = (@m.xlinear.xamp.xmpo.msky130_fd_pr__pfet_01v8[gm] + @m.xlinear.xamp.xmno.msky130_fd_pr__nfet_01v8[gm]) * 1e3
-let iq = @m.xlinear.xamp.xmno.msky130_fd_pr__nfet_01v8[id] * 1e3
-echo "gm2_ms = $&gm2"
-echo "iq_out_ma = $&iq"
-ac lin 1 16meg 16meg
-let z = mag(v(out))
-let l_eq = z / (2 * pi * 16e6) * 1e9
-echo "z_16mhz_ohm = $&z"
-echo "l_eq_nh = $&l_eq"
+let step = 0
+foreach level 0p4 0p9 1p4
+  let level_env = 0.2 + 0.25 * step
+  alter venv dc = $&level_env
+  let step = step + 1
+  op
+  * device names need signoff sim --schematic
+  set gm_p = "$&@m.xlinear.xamp.xmpo.msky130_fd_pr__pfet_01v8[gm]"
+  set gm_n = "$&@m.xlinear.xamp.xmno.msky130_fd_pr__nfet_01v8[gm]"
+  set i_p = "$&@m.xlinear.xamp.xmpo.msky130_fd_pr__pfet_01v8[id]"
+  set i_n = "$&@m.xlinear.xamp.xmno.msky130_fd_pr__nfet_01v8[id]"
+  set out_dc = "$&v(out)"
+  ac lin 1 16meg 16meg
+  let z = mag(v(out))
+  let l_eq = z / (2 * pi * 16e6) * 1e9
+  * the nmos takes part only through the coupling capacitor
+  let coupling = mag(v(xlinear.gn) / v(xlinear.gp))
+  let gm2 = ($gm_p + $gm_n * coupling) * 1e3
+  let iq_p = -1e3 * $i_p
+  let iq_n = 1e3 * $i_n
+  echo "out_v_out$level = $out_dc"
+  echo "l_eq_nh_out$level = $&l_eq"
+  echo "gm2_ms_out$level = $&gm2"
+  echo "coupling_out$level = $&coupling"
+  echo "iq_p_ma_out$level = $&iq_p"
+  echo "iq_n_ma_out$level = $&iq_n"
+end
 .endc
 .end

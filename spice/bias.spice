@@ -1,4 +1,4 @@
-.subckt bias vdd vss en ib_la ib_sense ib_comp ib_drv
+.subckt bias vdd vss en ib_la ib_hold ib_comp ib_drv
 
 * enable
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -39,8 +39,13 @@ xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF loop compensation
 xp3 nb gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xq3 nb gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.1 V vdsat, pins sit as low as 0.2 V
-xo1 ib_la nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo2 ib_sense nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xo1 ib_la nc vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* linear amplifier feed, constant-gm loop alone
+* its weak-inversion input pair then keeps nearly the same gm from cold to hot
+xp4 nc gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=13.92 as=13.92 pd=87.16 ps=87.16 $ 4 copies, about 10 uA at tt
+xnc nc nc vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xo2 ib_hold nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo3 ib_comp nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo4 ib_drv nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends

@@ -1,9 +1,11 @@
-.subckt linear_amplifier vdd vss env out outs ib_la gp gn
+.subckt linear_amplifier vdd vss env out outs ib_la ib_hold gp gn
 
 * bias mirrors
 xmpb ib_la ib_la vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 4/0.5, lvt keeps the pin about 0.6 V below vdd
 xmpn nbias ib_la vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 2/0.5 for all nmos sinks
+xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 2/0.5 for the small sinks
+xmpf nfold ib_la vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnf nfold nfold vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 4/0.5 for the folding sinks
 xmpvcn vcn ib_la vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 l=1.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts the folding nodes near 0.19 V
 xmnvcp vcp nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -15,10 +17,10 @@ xmi1 fold2 env tail tail sky130_fd_pr__pfet_01v8_lvt l=0.35 w=320 nf=32 ad=49.3 
 xmi2 fold1 fb tail tail sky130_fd_pr__pfet_01v8_lvt l=0.35 w=320 nf=32 ad=49.3 as=49.3 pd=349.86 ps=349.86
 
 * folding sinks and cascodes
-xmn1 fold1 nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=60 nf=30 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ 30 units, 75 uA left for each branch
-xmn2 fold2 nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=60 nf=30 ad=9.28 as=9.28 pd=73.28 ps=73.28
-xmnc1 m1 vcn fold1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
-xmnc2 gn vcn fold2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
+xmn1 fold1 nfold vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=120 nf=30 ad=17.98 as=17.98 pd=137.28 ps=137.28 $ 30 units, 75 uA left for each branch; wide for 0.1 V vdsat under the pair's headroom
+xmn2 fold2 nfold vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=120 nf=30 ad=17.98 as=17.98 pd=137.28 ps=137.28
+xmnc1 m1 vcn fold1 vss sky130_fd_pr__nfet_01v8 l=0.3 w=24 nf=8 ad=4.35 as=4.35 pd=32.58 ps=32.58 $ l=0.3 for the gain under load
+xmnc2 gp vcn fold2 vss sky130_fd_pr__nfet_01v8 l=0.3 w=24 nf=8 ad=4.35 as=4.35 pd=32.58 ps=32.58
 
 * top mirror
 xmp3 top1 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=16 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
@@ -26,27 +28,34 @@ xmp4 top2 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=16 nf=4 ad=3.48 as=3.48
 xmpc3 m1 vcp top1 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=12 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
 xmpc4 gp vcp top2 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=12 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
 
-* floating class-ab control
-xmnab gp vabn gn vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ wide to save headroom under vabn
-xmpab gn vabp gp vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* quasi-floating nmos gate
+xccab gp gn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, about 9 times the output nmos gate
+xrhold gn hold vss sky130_fd_pr__res_high_po w=0.35 l=148 $ 135 kohm, 0.3 us with the coupling cap
 
-* class-ab references
-xmpsn vabn ib_la vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=16 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 40 uA
-xmnd2 vabn vabn nd vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnd1 nd nd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one output finger
-xmnsp vabp nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 40 uA
-xmpd2 vabp vabp pd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpd1 pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one output finger
+* hold fingers
+xmhb ib_hold ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmhs hd ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=200 nf=50 ad=30.16 as=30.16 pd=224.58 ps=224.58
+xmh hd hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xmfo vdd out sf vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfk sf nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc hold sf hd hd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8 ad=7.25 as=7.25 pd=57.8 ps=57.8
+xmhk hold nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
+* output devices parked while the bias is off
+xmok ok ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmokn ok vdd vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA, loses to the 10 uA copy
+xmokp okb ok vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmoki okb ok vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmparkp gp ok vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmparkn gn okb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output devices
 xmpo out gp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=450 nf=90 ad=66.7 as=66.7 pd=486.68 ps=486.68 $ 90 x 5 um, replica 6 fingers
 xmno out gn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=30 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 30 x 4 um, replica 2 fingers
 
 * miller compensation
-xccp gp zp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF
-xccn gn zn sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pF
-xrzp zp out vss sky130_fd_pr__res_high_po w=1.41 l=4.4 $ 1.3 kohm
-xrzn zn out vss sky130_fd_pr__res_high_po w=1.41 l=4.4
+xccp gp zp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, C1/Cc about 0.5
+xrzp zp out vss sky130_fd_pr__res_high_po w=1.41 l=2.7 $ 0.8 kohm, more pushes the crossing up at ff_cold
 
 * gain network
 xr1 outs fb vss sky130_fd_pr__res_high_po w=1.41 l=17.6 $ 4.3 kohm

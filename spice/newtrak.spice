@@ -1,10 +1,10 @@
 .include calibration_logic.spice
 
 .subckt newtrak vdd vss env out lx en clk buck_en ready
-xlinear vdd vss env out out ib_la cal ib_sense sense sref linear_stage
+xlinear vdd vss env out out ib_la ib_hold cal sense sref linear_stage
 xcomparator vdd vss sense sref trim0 trim1 trim2 trim3 trim4 cal ib_comp cmp comparator
 xpower vdd vss cmp sw_en ib_drv lx out power_stage
-xbias vdd vss en ib_la ib_sense ib_comp ib_drv bias
+xbias vdd vss en ib_la ib_hold ib_comp ib_drv bias
 xlogic vdd vss clk en cmp buck_en trim0 trim1 trim2 trim3 trim4 cal sw_en ready calibration_logic
 
 * estimated wire loads between the blocks
