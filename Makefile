@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build logic kit sim pytest signoff test clean
+.PHONY: all build logic kit sim corners pytest signoff test clean
 
 all: build
 
@@ -25,6 +25,9 @@ sim: build
 	signoff sim signoff/newtrak.toml sine --corner $(CORNER)
 	$(PYTHON) -m newtrak.plot sine build/signoff/newtrak.sim.sine/spec/sine/$(CORNER) \
 		doc/figures/sine_$(CORNER).png "schematic, sine bench, $(CORNER), make sim"
+
+corners: build
+	$(PYTHON) scripts/corners.py --jobs 4
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

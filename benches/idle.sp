@@ -31,5 +31,10 @@ end
 meas tran isupply avg i(vsupply) from=18u to=20u
 let iq = -isupply * 1e3
 echo "iq_ma = $&iq"
+
+* with en still low the output devices are parked off
+meas tran ioff avg i(vsupply) from=1.2u to=1.5u
+let ioff_ua = -ioff * 1e6
+echo "i_before_enable_ua = $&ioff_ua"
 .endc
 .end

@@ -22,13 +22,10 @@ set num_threads=1
 dc venv 0.2 0.7 0.025
 let error_mv = (v(out) - 2 * v(env)) * 1000
 let worst = vecmax(abs(error_mv))
-meas dc error_at_0p4_mv find error_mv at=0.2
-meas dc error_at_0p9_mv find error_mv at=0.45
-meas dc error_at_1p4_mv find error_mv at=0.7
 echo "static_error_mv = $&worst"
-echo "error_mv_out0p4 = $&error_at_0p4_mv"
-echo "error_mv_out0p9 = $&error_at_0p9_mv"
-echo "error_mv_out1p4 = $&error_at_1p4_mv"
+meas dc error_mv_out0p4 find error_mv at=0.2
+meas dc error_mv_out0p9 find error_mv at=0.45
+meas dc error_mv_out1p4 find error_mv at=0.7
 
 * output pmos current with its gate at ground, drain at 1.4 V
 op
