@@ -4,6 +4,8 @@ Attempts on open rows
 phase_margin at ss_cold
 -----------------------
 
+Met by the third attempt below. The first two are kept for the record.
+
 The row asks for 50 degrees at every unity crossing. At ss_cold (1.62 V, -40 C) the margin is
 26.2 degrees at 0.4 V out, 30.2 at 0.9 V and 34.4 at 1.4 V, from ``signoff run
 signoff/newtrak.toml`` on the schematic. Every other corner gives 58.7 degrees or more.
@@ -34,6 +36,19 @@ between the two gates cannot conduct that way round.
      - A block bench of the amplifier alone at the five corners and tt seed 7; not taken into
        the design.
 
-A third attempt has not been made. The candidates are a closed loop that holds the smaller of the
-two output currents at the quiescent value through 1/15 replicas, and a quasi-floating gate on
-``gn`` whose DC level comes from its own replica.
+The third attempt met the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Attempt
+     - What was tried
+     - Figure
+     - Run
+   * - 3
+     - Quasi-floating gate on ``gn``: a 2 pF MIM capacitor from ``gp`` and 135 kohm to the gate
+       of four hold fingers of the output NMOS, fed at Iq x 4/30 with their drains near out.
+       Cc of 1.8 pF on ``gp`` alone with 0.8 kohm of nulling resistance.
+     - 71 to 88 degrees at ss_cold, 60 degrees or more at every corner.
+     - ``signoff sim signoff/newtrak.toml stability`` at each corner, schematic.

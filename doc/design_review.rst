@@ -99,6 +99,95 @@ otherwise.
      - The model's transistor reference starts from a fixed mid-scale code.
      - Not yet covered: the model bench is not built.
 
+Review of the revision
+----------------------
+
+The first landing missed tracking and phase margin at ss_cold and efficiency at ff_hot, because
+the floating class-AB control could not hold the output stage's quiescent current from 1.62 V.
+The plan was revised (quasi-floating NMOS gate, the comparator's input range, the layout of the
+linear stage) and reviewed again by one reviewer who had no part in it, working by reading and
+hand calculation from the specification, the revised plan, the first review and the landed
+netlists and figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-12
+     - serious
+     - With a quasi-floating NMOS the stage sinks DC current only up to Iq. The first trim bench
+       forced 8 mA into out with 24 pF and no PA resistor, so out would run up to the PMOS
+       drain diode and the search would see the comparator far out of its range.
+     - The DC sink capacity is Iq, and no mode or bench asks for a sustained sink. The trim
+       bench holds the PA load, searches with env at 0.45 V, and reads the window's edges on a
+       40 mA/us triangle, which sinks beyond Iq for under 0.25 us at a time.
+     - ``trim`` (dc_current_trimmed) on 10 seeds at every corner.
+   * - DR-13
+     - serious
+     - A hold current copied from the bias through one finger cannot put gm2 over 45 mS at the
+       slow corners and keep Iq under 2.3 mA at ff_hot.
+     - Four hold fingers of the output NMOS at its current density, fed from ib_hold.
+     - ``zout`` at every corner, and on 10 seeds at ss_hot and ff_hot (``make corners``).
+       The gm2 budget is not met, see the README.
+   * - DR-14
+     - serious
+     - At the handover from calibration (18 mA sourced) to tracking, the coupling capacitor
+       lifts gn and the NMOS current rises to about four times Iq, decaying with the hold's
+       time constant, inside the sine bench's efficiency window.
+     - The hold's time constant is 0.3 us (135 kohm with 2.2 pF), so gn is back at its idle
+       level about 2 us after ready.
+     - ``sine`` at ff_hot (efficiency); a run of the sine deck at ff_hot that saved gn and
+       both output devices' currents showed gn within 4 mV of its idle level 2.5 us after
+       ready.
+   * - DR-15
+     - serious
+     - With complementary comparator pairs the offset moves from one pair's to the other's
+       across the input range, and the search nulls it at 0.9 V only.
+     - See the comparator's note in ``doc/failures.rst``. The trim bench reads the residual at
+       out 0.4, 0.9 and 1.4 V and reports the worst.
+     - ``trim`` on 10 seeds at every corner (dc_current_trimmed); ``comparator`` at 0.4, 0.9
+       and 1.4 V in ``make corners``.
+   * - DR-16
+     - serious
+     - An lvt output PMOS at L = 0.35 um would add gate capacitance and replica mismatch.
+     - The output PMOS stays pfet_01v8 at L = 0.15 um. The transfer bench drives its gate to
+       ground at out 1.4 V and prints the current (19.6 mA at ss_cold, 1.62 V, against 15 mA
+       asked).
+     - ``transfer`` (pmos_full_drive_ma_out1p4) in ``make corners``.
+   * - DR-17
+     - minor
+     - With the hold diode's drain at its own gate voltage, drain-induced threshold shift moves
+       Iq by about +70 % at out 1.4 V and -20 % at 0.4 V.
+     - The hold fingers' drains are brought to within about 0.1 V of out by a follower and a
+       PMOS level shift, down to about 0.8 V, below which they stay there.
+     - ``zout`` at out 0.4, 0.9 and 1.4 V.
+   * - DR-18
+     - minor
+     - Two NMOS replica fingers cannot sit at both ends and the middle, and the hold fingers
+       had no place in the layout.
+     - One NMOS replica finger at each end with a dummy beyond it, the hold fingers
+       mid-array.
+     - LVS of the drawn linear stage.
+   * - DR-19
+     - minor
+     - The first zout bench printed gm2 as the sum of the devices' gm, which overstates a stage
+       whose NMOS gate is coupled through a capacitor, and read only the NMOS current.
+     - gm2 is the PMOS gm plus the NMOS gm times the measured gn/gp ratio at 16 MHz, and both
+       devices' currents are printed.
+     - ``zout``.
+   * - DR-20
+     - minor
+     - While en is low gp is undriven and the coupling capacitor pulls it toward gn, so the
+       output PMOS could conduct during the supply ramp.
+     - gp is pulled to vdd and gn to vss while no current flows in ib_hold, which the bias
+       gives only while en is high.
+     - ``idle`` prints the supply current before enable (3.3 uA at tt).
+
 Changes since the review
 ------------------------
 

@@ -30,7 +30,8 @@ A second cut replaced the control with a resistor and capacitor between ``gp`` a
 from a copy of a one-finger replica stack. It held 0.9 to 2.9 mA over the corners without
 mismatch, but the copy current's mismatch across 80 kohm moves the gate split by tens of
 millivolts, and on seed 7 the quiescent current fell to 0.1 mA. That cut was not taken. The state
-of the row and the two attempts are in ``doc/attempts.rst``.
+of the row and the two attempts are in ``doc/attempts.rst``. The control was replaced by the
+quasi-floating NMOS gate of the next notes.
 
 Comparator stuck at the ends of its input range
 -----------------------------------------------
@@ -53,7 +54,8 @@ Bias spread over the corners
 A plain constant-gm current on res_high_po spreads 2.1 times (weak inversion) to 3 times (strong
 inversion) over the corners, against 1.35. A threshold-referenced branch (Vgs over a second
 res_high_po) was added and summed with the constant-gm branch in the ratio 7 to 3. The spread is
-1.46, because the resistor's sheet corners alone give 1.34. Not fixed yet.
+1.46, because the resistor's sheet corners alone give 1.34. The linear amplifier now takes
+``ib_la`` from the constant-gm loop alone (next notes), and the other outputs keep the mix.
 
 False drift in the bias start-up
 --------------------------------
@@ -71,3 +73,49 @@ collapsed at the logic's input bridge on cmp. The comparator's hysteresis and th
 leave the cold circuit without one DC solution, so the whole-circuit benches now start from a
 supply ramp with ``uic``, as the chip powers up, and need no operating point
 (``benches/power_up.spice``). The same seed then gives 0.22 mA.
+
+Hold fingers' drain at a fixed level
+------------------------------------
+
+The first cut of the quasi-floating output stage lifted the four hold fingers' drains by a
+fixed 0.25 V (a resistor carrying 10 uA from the drain to the gates). The output NMOS's own drain
+sits at out, so drain-induced threshold shift moved the output stage's quiescent current from
+1.19 mA at out 0.4 V to 2.23 mA at 1.4 V (``zout`` at tt). A follower on out and a PMOS in
+weak inversion now bring the hold drains to within about 0.1 V of out, and the current is 1.46,
+1.97 and 2.00 mA at the same levels.
+
+Hold current copy at ff_hot
+---------------------------
+
+The hold current came from an lvt mirror at L = 0.5 um whose output drain follows out. At
+ff_hot its copy ratio rose by 20 %, and the output stage idled at 2.85 mA. The mirror is at
+L = 1 um and idles at 2.15 mA at ff_hot with 21 units.
+
+Folding sinks in triode
+-----------------------
+
+Lowering the cascode bias to keep the input pair saturated at env 0.2 V, ff_hot, put the
+folding sinks (L = 0.5 um, 300 uA, 0.15 V of Vdsat) into triode at tt and ss. The first stage's
+gain fell, the static error reached 18 mV at out 0.9 V with the PA load, and the sine's tracking
+error at tt rose from 13.3 to 19.2 mV (``sine`` at tt, the two versions side by side). The
+sinks are now twice as wide from their own 4/0.5 reference, for 0.1 V of Vdsat, the NMOS
+cascodes are at L = 0.3 um, and the cascode bias is the first one again. The static error is
+within 10 mV from 0.4 to 1.4 V at tt and ff_hot, and from 0.4 to 0.9 V at every corner
+(``transfer``).
+
+Phase margin at ff_cold with a 1.3 kohm nulling resistor
+--------------------------------------------------------
+
+With Cc on gp alone (1.5 pF) and the old 1.3 kohm nulling resistor, the loop crossed at 230 to
+250 MHz at ff_cold and had 44 to 45 degrees (``stability``). A larger resistor made it worse,
+because its zero lifts the crossing further. With 0.8 kohm and 1.8 pF the margin is 60 degrees
+or more at every corner.
+
+Trim bench read the comparator's chatter
+----------------------------------------
+
+The first run of the reworked trim bench gave a window of zero and a centre of -3 mA. The
+triangle's sign was inverted, and cmp chatters for a few nanoseconds as it trips, so a window
+from the start of each level caught a rise and a fall at the same instant. The triangle now
+first takes the stage to -6 mA, so cmp starts low, and each edge is read at its first crossing
+in its own half of the triangle.
