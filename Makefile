@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build logic kit sim pytest signoff test clean
+.PHONY: all build logic kit layout layout-png sim pytest signoff test clean
 
 all: build
 
@@ -21,6 +22,15 @@ kit: build/kit/stdcells.spice
 build/kit/stdcells.spice: scripts/kit_cells.py
 	$(PYTHON) scripts/kit_cells.py $@
 
+layout: build/layout/linear_stage.gds
+
+build/layout/linear_stage.gds: layout/linear_stage.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/linear_stage.tcl
+	test -f $@
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/linear_stage.gds doc/figures/linear_stage_layout.png
+
 sim: build
 	signoff sim signoff/newtrak.toml sine --corner $(CORNER)
 	$(PYTHON) -m newtrak.plot sine build/signoff/newtrak.sim.sine/spec/sine/$(CORNER) \
@@ -29,7 +39,7 @@ sim: build
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config; \

@@ -29,7 +29,7 @@ xmpc3 m1 vcp top1 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=12 nf=4 ad=2.61 as=2.
 xmpc4 gp vcp top2 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=12 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
 
 * quasi-floating nmos gate
-xccab gp gn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, about 9 times the output nmos gate
+xccab gn gp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, about 9 times the output nmos gate; top plate on gn so that the bottom plate's load falls on the driven gp
 xrhold gn hold vss sky130_fd_pr__res_high_po w=0.35 l=148 $ 135 kohm, 0.3 us with the coupling cap
 
 * hold fingers
@@ -61,7 +61,4 @@ xrzp zp out vss sky130_fd_pr__res_high_po w=1.41 l=2.7 $ 0.8 kohm, more pushes t
 xr1 outs fb vss sky130_fd_pr__res_high_po w=1.41 l=17.6 $ 4.3 kohm
 xr2 fb vss vss sky130_fd_pr__res_high_po w=1.41 l=17.6
 
-cw_out out vss 100f $ estimated wire load
-cw_gp gp vss 20f $ estimated wire load
-cw_gn gn vss 20f $ estimated wire load
 .ends
