@@ -23,7 +23,7 @@ set mos_table {
   xmpc3  pfet_01v8_lvt   12  0.35 4  m1     vcp    top1
   xmpc4  pfet_01v8_lvt   12  0.35 4  gp     vcp    top2
   xmhb   pfet_01v8_lvt   8   1    2  ib_hold ib_hold vdd
-  xmhs   pfet_01v8_lvt   200 1    50 hd     ib_hold vdd
+  xmhs   pfet_01v8_lvt   168 1    42 hd     ib_hold vdd
   xmh    nfet_01v8       16  0.15 4  hd     hold   vss
   xmfo   nfet_01v8       4   0.5  1  vdd    out    sf
   xmfk   nfet_01v8       2   0.5  1  sf     nbias  vss
@@ -86,6 +86,23 @@ proc rep {count args} {
 }
 proc fingers {name} { return [lindex $::mos($name) 3] }
 
+# a device cut into units of nearly equal fingers, and two devices interleaved ABBA by unit
+proc units_of {name parts} {
+  set total [fingers $name]
+  set out {}
+  for {set i 0} {$i < $parts} {incr i} { lappend out [list $name [expr {$total / $parts + ($i < $total % $parts)}]] }
+  return $out
+}
+proc abba {a b parts} {
+  set as [units_of $a $parts]
+  set bs [units_of $b $parts]
+  set out {}
+  for {set i 0} {$i < $parts} {incr i 2} {
+    lappend out [lindex $as $i] [lindex $bs $i] [lindex $bs [expr {$i + 1}]] [lindex $as [expr {$i + 1}]]
+  }
+  return $out
+}
+
 # floorplan, bottom row first
 set rows {}
 lappend rows [list caps cap {xccab xccp xchold}]
@@ -98,10 +115,8 @@ lappend rows [list res res [concat {{dummy xr1} {xr1 1} {xr2 1} {xr2 2} {xr1 2} 
 lappend rows [list switch_n n vss [concat [rep [fingers xsp1] {xsp1 1}] [rep [fingers xsn1] {xsn1 1}] \
   [rep [fingers xdp1] {xdp1 1}] [rep [fingers xdn1] {xdn1 1}]]]
 
-set sink [expr {[fingers xmn1] / 6}]
-set casc [expr {[fingers xmnc1] / 4}]
-lappend rows [list fold n vss [concat {{dummy xmn1 1}} [rep 3 "xmn1 $sink" "xmn2 $sink" "xmn2 $sink" "xmn1 $sink"] \
-  {{dummy xmn1 1} gap {dummy xmnc1 1}} [rep 2 "xmnc1 $casc" "xmnc2 $casc" "xmnc2 $casc" "xmnc1 $casc"] {{dummy xmnc1 1}}]]
+lappend rows [list fold n vss [concat {{dummy xmn1 1}} [abba xmn1 xmn2 6] \
+  {{dummy xmn1 1} gap {dummy xmnc1 1}} [abba xmnc1 xmnc2 4] {{dummy xmnc1 1}}]]
 
 lappend rows [list bias_n n vss {{xmnb 1} {xmnf 1} {xmnvcn 1} {xmnvcp 1} {xmfk 1} {xmhk 1} {xmfo 1} \
   {xmokn 1} {xmoki 1} {xmparkn 1} {xin 1}}]
@@ -118,24 +133,20 @@ lappend rows [list out_p p vdd [concat {{dummy xmpo 1}} [rep $third {xmp 1}] [re
 lappend rows [list switch_p p vdd [concat [rep [fingers xsp2] {xsp2 1}] [rep [fingers xsn2] {xsn2 1}] \
   [rep [fingers xdp2] {xdp2 1}] [rep [fingers xdn2] {xdn2 1}]]]
 
-set mirror [expr {[fingers xmp3] / 2}]
-set pcasc [expr {[fingers xmpc3] / 2}]
-lappend rows [list mirror_p p vdd [concat {{dummy xmp3 1}} [list "xmp3 $mirror" "xmp4 $mirror" "xmp4 $mirror" "xmp3 $mirror"] \
-  {{dummy xmp3 1} gap {dummy xmpc3 1}} [list "xmpc3 $pcasc" "xmpc4 $pcasc" "xmpc4 $pcasc" "xmpc3 $pcasc"] \
-  {{dummy xmpc3 1} gap {xmokp 1} {xmparkp 1}} [rep [fingers xip] {xip 1}]]]
+lappend rows [list mirror_p p vdd [concat {{dummy xmp3 1}} [abba xmp3 xmp4 2] {{dummy xmp3 1} gap {dummy xmpc3 1}} \
+  [abba xmpc3 xmpc4 2] {{dummy xmpc3 1} gap {xmokp 1} {xmparkp 1}} [rep [fingers xip] {xip 1}]]]
 
-set tail [expr {[fingers xmpt] / 4}]
-set hold [expr {[fingers xmhs] / 5}]
 lappend rows [list bias_p p vdd [concat {{dummy xmpb 1} {xmpb 1} {xmpn 1} {xmpf 1} {xmpvcn 1}} \
-  [rep 4 "xmpt $tail"] {{dummy xmpt 1} gap {xmpvcp 1} gap {dummy xmhs 1}} \
-  [list "xmhb [fingers xmhb]"] [rep 5 "xmhs $hold"] [list "xmok [fingers xmok]"] {{dummy xmhs 1}}]]
+  [units_of xmpt 4] {{dummy xmpt 1} gap {xmpvcp 1} gap {dummy xmhs 1}} \
+  [units_of xmhb 1] [units_of xmhs 5] [units_of xmok 1] {{dummy xmhs 1}}]]
 
 lappend rows [list hold_p p hd [rep [fingers xmc] {xmc 1}]]
 
 # input pair, common centroid over two rows sharing the tail well
-set unit [expr {[fingers xmi1] / 4}]
-lappend rows [list pair_lower p tail [list {dummy xmi1 1} "xmi1 $unit" "xmi2 $unit" "xmi2 $unit" "xmi1 $unit" {dummy xmi1 1}]]
-lappend rows [list pair_upper p tail [list {dummy xmi1 1} "xmi2 $unit" "xmi1 $unit" "xmi1 $unit" "xmi2 $unit" {dummy xmi1 1}]]
+set a [units_of xmi1 4]
+set b [units_of xmi2 4]
+lappend rows [list pair_lower p tail [list {dummy xmi1 1} [lindex $a 0] [lindex $b 0] [lindex $b 1] [lindex $a 1] {dummy xmi1 1}]]
+lappend rows [list pair_upper p tail [list {dummy xmi1 1} [lindex $b 2] [lindex $a 2] [lindex $a 3] [lindex $b 3] {dummy xmi1 1}]]
 
 # drawing helpers
 proc on_grid {v} { return [format %.3f [expr {round($v / $::grid) * $::grid}]] }

@@ -34,7 +34,7 @@ xrhold gn hold vss sky130_fd_pr__res_high_po w=0.35 l=148 $ 135 kohm, 0.3 us wit
 
 * hold fingers
 xmhb ib_hold ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmhs hd ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=200 nf=50 ad=30.16 as=30.16 pd=224.58 ps=224.58
+xmhs hd ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=168 nf=42 ad=25.52 as=25.52 pd=189.72 ps=189.72 $ 21 units, Iq x 4/30 at about 1.7 mA; efficiency at ff_hot sets the top
 xmh hd hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xmfo vdd out sf vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfk sf nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -56,7 +56,8 @@ damps lx to out, which is the linear-only mode of the bandwidth and stability ro
 
 Figures from `signoff run signoff/newtrak.toml` on the schematic netlists of this revision, with
 the kit's corner models (tt, ss_cold, ss_hot, ff_cold, ff_hot) and 10 fixed mismatch seeds a corner
-on the trim bench. Nothing is drawn or extracted yet.
+on the trim bench. They were measured on the schematic with its estimated wire loads, before the
+linear stage was drawn, and have not been rerun since.
 
 | Row | Limit | tt | Worst (corner) | Bench | State |
 | --- | --- | --- | --- | --- | --- |
@@ -95,9 +96,26 @@ open class-AB fault in doc/failures.rst.
 
 The plot comes from the schematic, sine bench at tt, made by `make sim`.
 
+### Drawn linear stage
+
+The linear stage (linear amplifier and current-sense replicas) is drawn by layout/linear_stage.tcl
+from the kit's Magic generators, and `make layout` builds build/layout/linear_stage.gds. Devices sit
+in rows over their own met2 bars, and nets that leave a row run on met3 trunks at the left edge.
+The input pair is a common centroid over two rows in one n-well tied to the tail. The output PMOS
+has its replica fingers at both ends and in the middle, and the output NMOS has one replica finger
+at each end and the hold fingers in the middle. The MIM capacitors have a row of their own. Its
+analog configuration, signoff/linear_stage.toml, checks DRC in both decks, LVS, and the
+closed-loop bandwidth on the extracted netlist. The comparator, power stage and bias are
+simulated there from their schematics.
+
+![Layout of the linear stage](doc/figures/linear_stage_layout.png)
+
+The picture is rendered from the GDS by scripts/layout_png.py (`make layout-png`).
+
 ## Running
 
     make sim     # whole-circuit sine bench at tt, its figures and doc/figures/sine_tt.png
+    make layout  # the drawn linear stage, build/layout/linear_stage.gds
     make test    # builds the logic library and kit netlists, runs pytest, then signoff run on every configuration
 
 `make sim CORNER=ss_hot` runs another corner. Single benches run with
