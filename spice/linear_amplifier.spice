@@ -30,28 +30,31 @@ xmpc4 gp vcp top2 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=12 nf=4 ad=2.61 as=2.
 
 * quasi-floating nmos gate
 xccab gn gp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, about 9 times the output nmos gate; top plate on gn so that the bottom plate's load falls on the driven gp
-xrhold gn hold vss sky130_fd_pr__res_high_po w=0.35 l=148 $ 135 kohm, 0.3 us with the coupling cap
+xrhold gn hold vss sky130_fd_pr__res_high_po w=0.35 l=148 $ 135 kohm, 0.3 us with the coupling cap, so gn is back at its idle level 2 us after ready
 
 * hold fingers
-xmhb ib_hold ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmhs hd ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=168 nf=42 ad=25.52 as=25.52 pd=189.72 ps=189.72 $ 21 units, Iq x 4/30 at about 1.7 mA; efficiency at ff_hot sets the top
-xmh hd hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xmfo vdd out sf vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* four output fingers carry Iq x 4/30 with their drains near out, so drain-induced
+* threshold shift moves them as it moves the output nmos
+xmhb ib_hold ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ l=1 holds the copy ratio as hd moves with out
+xmhs hd ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=168 nf=42 ad=25.52 as=25.52 pd=189.72 ps=189.72 $ 21 units, Iq about 1.6 mA at tt; efficiency at ff_hot sets the top
+xmh hd hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 4 fingers of the output nmos
+xmfo vdd out sf vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, sf about 0.7 V below out
 xmfk sf nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc hold sf hd hd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8 ad=7.25 as=7.25 pd=57.8 ps=57.8
-xmhk hold nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
+xmc hold sf hd hd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8 ad=7.25 as=7.25 pd=57.8 ps=57.8 $ weak inversion, lifts hd back to within 0.1 V of out
+xmhk hold nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA through xmc, the rest of xmhs flows in the fingers
+xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, dominant pole of the hold loop
+
 * output devices parked while the bias is off
-xmok ok ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmok ok ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ok high once ib_hold flows, so no port for en is needed
 xmokn ok vdd vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA, loses to the 10 uA copy
 xmokp okb ok vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmoki okb ok vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmparkp gp ok vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmparkp gp ok vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few uA is enough, the gates see only leakage while parked
 xmparkn gn okb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output devices
-xmpo out gp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=450 nf=90 ad=66.7 as=66.7 pd=486.68 ps=486.68 $ 90 x 5 um, replica 6 fingers
-xmno out gn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=30 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 30 x 4 um, replica 2 fingers
+xmpo out gp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=450 nf=90 ad=66.7 as=66.7 pd=486.68 ps=486.68 $ 90 x 5 um, 19 mA at out 1.4 V from 1.62 V, ss_cold
+xmno out gn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=30 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 30 x 4 um
 
 * miller compensation
 xccp gp zp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, C1/Cc about 0.5
