@@ -55,7 +55,7 @@ set mos_table {
 set res_table {
   xr1    1p41 17.6  2  outs  fb
   xr2    1p41 17.6  2  fb    vss
-  xrzp   1p41 2.7   1  zp    out
+  xrzp   1p41 2.0   1  zp    out
   xrhold 0p35 148   8  gn    hold
   xrs    5p73 1.74  1  sense out
   xrr    5p73 1.74  1  sref  out
@@ -64,7 +64,7 @@ set res_table {
 # mim capacitors: name w l top bottom; sides over 30 um are split in half into four parallel units
 set cap_table {
   xccab  31.6 31.6 gn   gp
-  xccp   30   30   gp   zp
+  xccp   34   34   gp   zp
   xchold 20   20   hold vss
 }
 

@@ -57,8 +57,8 @@ xmpo out gp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=450 nf=90 ad=66.7 as=66.7 p
 xmno out gn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=30 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 30 x 4 um
 
 * miller compensation
-xccp gp zp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, C1/Cc about 0.5
-xrzp zp out vss sky130_fd_pr__res_high_po w=1.41 l=2.7 $ 0.8 kohm, more pushes the crossing up at ff_cold
+xccp gp zp sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ 2.3 pF, for 60 degrees at ff_cold with the drawn stage's wiring
+xrzp zp out vss sky130_fd_pr__res_high_po w=1.41 l=2 $ 0.6 kohm, more pushes the crossing up at ff_cold
 
 * gain network
 xr1 outs fb vss sky130_fd_pr__res_high_po w=1.41 l=17.6 $ 4.3 kohm
