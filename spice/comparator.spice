@@ -1,89 +1,85 @@
 .subckt comparator vdd vss sense sref trim0 trim1 trim2 trim3 trim4 cal ib_comp cmp
 
-* bias mirrors
-xpb ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt ptail ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=32 nf=8 ad=5.8 as=5.8 pd=42.9 ps=42.9
-* 80 uA tail for the p pair
-xpr nref ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnr nref nref vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnt ntail nref vss vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9
-* 80 uA tail for the n pair
-xpd dref ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnd dref dref vss vss sky130_fd_pr__nfet_01v8 l=4 w=20 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38
-* 20 unit fingers, so one finger sinks a twentieth of the bias current
+* bias
+* unit groups are m copies of one w=1 finger, because pfet_01v8 with a total w of 4 and l of 2 or more has no valid model here
+xpb ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 $ 20 units, one unit gives a twentieth of ib_comp
+xpt ptail ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=56 nf=14 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ about 80 uA tail
+xpn nb ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc vcas ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xnc vcas vcas vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ puts the folding nodes near 0.25 V
 
-* input resistors
-xrp sense inp vss sky130_fd_pr__res_high_po w=1 l=5.71
-xrn sref inn vss sky130_fd_pr__res_high_po w=1 l=5.71
-* 2.24 kohm plus the 175 ohm source gives 1 mV per unit of about 0.42 uA
+* input dividers
+xra1 sense da vss sky130_fd_pr__res_high_po w=1.5 l=81.8 $ 18 kohm, area for 0.18 % matching
+xrb1 da inp vss sky130_fd_pr__res_high_po w=1.5 l=8.47 $ 2.1 kohm, copy of xrb2 so both halves are the same
+xra2 inp tp vss sky130_fd_pr__res_high_po w=1.5 l=81.8
+xrb2 tp vss vss sky130_fd_pr__res_high_po w=1.5 l=8.47 $ trim and hysteresis currents enter here, about 1.05 mV at sense per 0.5 uA
+xra3 sref db vss sky130_fd_pr__res_high_po w=1.5 l=81.8
+xrb3 db inn vss sky130_fd_pr__res_high_po w=1.5 l=8.47
+xra4 inn tn vss sky130_fd_pr__res_high_po w=1.5 l=81.8
+xrb4 tn vss vss sky130_fd_pr__res_high_po w=1.5 l=8.47
+
+* divider compensation
+xc1 sense inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, a little over the pair's gate, so a ramp reaches the pair without the 10 kohm lag
+xc3 sref inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * trim dac
-xf16 inp dref sf vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=16 ad=2.61 as=2.61 pd=23.22 ps=23.22
-xsf sf vdd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb0 inn dref s0 vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs0 s0 trim0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb1 inn dref s1 vss sky130_fd_pr__nfet_01v8 l=4 w=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xs1 s1 trim1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb2 inn dref s2 vss sky130_fd_pr__nfet_01v8 l=4 w=4 nf=4 ad=0.87 as=0.87 pd=7.74 ps=7.74
-xs2 s2 trim2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb3 inn dref s3 vss sky130_fd_pr__nfet_01v8 l=4 w=8 nf=8 ad=1.45 as=1.45 pd=12.9 ps=12.9
-xs3 s3 trim3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb4 inn dref s4 vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=16 ad=2.61 as=2.61 pd=23.22 ps=23.22
-xs4 s4 trim4 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the switches sit at the sources, since an n switch at the input would be off near 1.55 V
+xf16 sf ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+xsf sf vdd tn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the code switches
+xb0 s0 ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs0 s0 trim0 tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1 s1 ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xs1 s1 trim1 tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2 s2 ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xs2 s2 trim2 tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3 s3 ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xs3 s3 trim3 tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4 s4 ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+xs4 s4 trim4 tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the taps sit below 0.1 V, so n switches pass the currents at every code
 
 * hysteresis
-xhp inp dref shp vss sky130_fd_pr__nfet_01v8 l=4 w=30 nf=30 ad=4.64 as=4.64 pd=41.28 ps=41.28
-xshp shp hsp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhn inn dref shn vss sky130_fd_pr__nfet_01v8 l=4 w=30 nf=30 ad=4.64 as=4.64 pd=41.28 ps=41.28
-xshn shn hsn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 30 units give 30 mV each way
+xh sh ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 $ 28 units, 30 mV each way at sense
+xhp sh hsp tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhn sh hsn tn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhd sh cal vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the current is steered, never switched off, so its source stays in saturation
 
-* n input pair
-xm1 pd1 inp ntail vss sky130_fd_pr__nfet_01v8 l=0.5 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xm2 pd2 inn ntail vss sky130_fd_pr__nfet_01v8 l=0.5 w=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* 0.9 mS at 40 uA
-xpd1 pd1 pd1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpd2 pd2 pd2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair
+xm3 fa inn ptail ptail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=24 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ well on the common source, inputs reach 0.7 V at 1.62 V
+xm4 fb inp ptail ptail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=24 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
-* p input pair
-xm3 nd3 inp ptail vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=24 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xm4 nd4 inn ptail vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=24 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32
-* lvt closes the gap between the pairs at 1.62 V, cold
-xnd3 nd3 nd3 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnd4 nd4 nd4 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* folded cascode
+xsk3 fa nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=18 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ the whole tail, so no branch starves
+xsk4 fb nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=18 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xk3 ca vcas fa vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xk4 o1 vcas fb vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xl3 ca ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, for a gain near 20 and a fast o1
+xl4 o1 ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* cross mirrors
-xnx4 px nd4 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppx px px vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpx2 nx pd2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnnx nx nx vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* summing output
-xpo1 o1 pd1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xpo2 o1 px vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xno1 o1 nd3 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xno2 o1 nx vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* twice the pair currents
+* second stage
+xq o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xl4
+xq3 d2 ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica at ca, so o2 trips where o1 equals ca
+xd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq2 o2 d2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output buffer
-xi1p x1 o1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi1n x1 o1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi1p x1 o2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n x1 o2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xi2p x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi2n x2 x1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi3p x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xi3n x3 x2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi4p cmp x3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
-xi4n cmp x3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-* 30 fF load in about 100 ps
+xi4n cmp x3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 30 fF load in about 100 ps
 
 * hysteresis steering
-xnp1 hsp_a x2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnp1 hsp_a x1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnp2 hsp cal hsp_a vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnn1 hsp x2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnn1 hsp x1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnn2 hsp cal vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmp1 hsn_a x1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1 hsn_a x2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp2 hsn cal hsn_a vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1 hsn x1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn1 hsn x2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmn2 hsn cal vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
