@@ -35,10 +35,38 @@ of the row and the two attempts are in ``doc/attempts.rst``.
 Comparator stuck at the ends of its input range
 -----------------------------------------------
 
-The comparator's complementary input pairs leave a gap at the corners. At ss_cold with the input
-at 1.4 V the PMOS pair is off and the NMOS pair's drains sit below the common mode, so the output
-stays high. At ff_hot with the input at 0.4 V only the PMOS pair works and the summing node stops
-short of the first inverter's threshold, so the output stays low. Not fixed yet.
+The comparator's complementary input pairs left a gap at the corners. At ss_cold with the input
+at 1.4 V the PMOS pair was off and the NMOS pair's drains sat below the common mode, so the output
+stayed high. At ff_hot with the input at 0.4 V only the PMOS pair worked and the summing node
+stopped short of the first inverter's threshold, so the output stayed low. With the two pairs
+taking turns, the offset also moved from one pair's to the other's across the range.
+
+The comparator now has one pfet_01v8_lvt pair, its well on the common source, behind matched
+res_high_po dividers of 0.5 on sense and sref, so the pair sees 0.2 to 0.7 V. It drives a folded
+cascode, because NMOS diode loads under a pair at 0.2 V leave it no drain room. The trim and
+hysteresis currents enter at a 2.1 kohm tap at the foot of each divider, below 0.1 V, from PMOS
+units. A MIM capacitor across each upper half keeps the divider from delaying the ramp. The
+comparator bench resolves at the five corners and at 0.4, 0.9 and 1.4 V, with a window of 57.7 to
+62.5 mV and a delay of 1.1 to 1.8 ns.
+
+Comparator offset from the folded cascode
+-----------------------------------------
+
+On 10 mismatch seeds at tt the comparator's trip with cal high spreads about 16 mV sigma at
+sense, and 7 of the 10 lie beyond the trim's 15 mV. The folded cascode's sinks (``xsk3``,
+``xsk4``) and its short top mirror (``xl3``, ``xl4``) carry as much current as the pair with a
+similar or larger gm, so their mismatch reaches the input through the pair's gm, and the divider
+doubles it at sense. Not fixed yet. Long, degenerated sinks and a longer, larger top mirror
+are the next cut. The offset's movement across 0.4 to 1.4 V is about 2 mV sigma end to end,
+mostly from the divider resistors.
+
+Comparator units in the failing pfet bin
+----------------------------------------
+
+The first cut drew the trim units as multi-finger pfet_01v8 at l = 4. At a total width of 4 um
+and l of 2 um or more the model stops with a negative saturation velocity, and widths of 8 um and
+up fall in another bin with about 11 % more current per finger. Every unit group is now m copies
+of one 1 um finger.
 
 Current-sense gain low from replica output conductance
 ------------------------------------------------------

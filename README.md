@@ -86,8 +86,8 @@ open class-AB fault in doc/failures.rst.
 | Idle gm2 of the output stage, out 0.9 V, no DC load | at least 45 mS | 42.1 mS | 4.3 (ss_cold), 20.8 (ss_hot), 71.6 (ff_cold), 70.8 mS (ff_hot) | zout (--schematic) |
 | Output stage quiescent current, same point | about 1.5 mA | 1.73 mA | 0.05 (ss_cold), 0.77 (ss_hot), 3.06 (ff_cold), 4.96 mA (ff_hot) | zout (--schematic) |
 | Closed-loop output inductance at 16 MHz, same point | at most 45 nH at ss_hot | 54 nH | 608 (ss_cold), 158 (ss_hot), 20 (ff_cold), 28 nH (ff_hot) | zout |
-| Comparator window at 0.9 V input | 60 mV | 61.6 mV | not run | comparator |
-| Comparator delay on a 4 mV/ns ramp, rising, 0.4/0.9/1.4 V input | at most 3 ns | 2.52/1.92/2.80 ns | not run | comparator |
+| Comparator window at 0.9 V input | 60 mV | 60.5 mV | 57.7 (ss_cold), 59.1 (ss_hot), 62.2 (ff_cold), 62.5 mV (ff_hot) | comparator |
+| Comparator delay on a 4 mV/ns ramp, rising, 0.4/0.9/1.4 V input | at most 3 ns | 1.44/1.43/1.41 ns | 1.72 ns worst (ss_hot, 0.4 V) | comparator |
 | Dead time, high side off to low side on, and back | 1 to 2.5 ns | 1.58, 1.39 ns | not run | deadtime |
 | Switch resistance, high and low side | 1.5 and 1 ohm at ss_hot | 1.13, 0.68 ohm | not run | deadtime |
 
