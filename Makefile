@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build logic kit layout layout-png sim corners pytest signoff test clean
+.PHONY: all build logic kit layout extract layout-png sim corners pytest signoff test clean
 
 all: build
 
@@ -28,6 +28,13 @@ build/layout/linear_stage.gds: layout/linear_stage.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/linear_stage.tcl
 	test -f $@
 
+# magic's extraction with the parallel fingers merged, which the whole-circuit transients need
+extract: build/extracted/linear_stage.reduced.spice
+
+build/extracted/linear_stage.reduced.spice: build/layout/linear_stage.gds scripts/reduce_extracted.py
+	signoff extract signoff/linear_stage.toml linear_stage
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/linear_stage.spice $@
+
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/linear_stage.gds doc/figures/linear_stage_layout.png
 
@@ -42,7 +49,7 @@ corners: build
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build layout
+signoff: build layout extract
 	@set -e; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config; \

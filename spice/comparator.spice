@@ -4,24 +4,24 @@
 * unit groups are m copies of one w=1 finger, because pfet_01v8 with a total w of 4 and l of 2 or more has no valid model here
 xpb ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 $ 20 units, one unit gives a twentieth of ib_comp
 xpt ptail ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=56 nf=14 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ about 80 uA tail
-xpn nb ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-xnb nb nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpn nb ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc vcas ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 xnc vcas vcas vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ puts the folding nodes near 0.25 V
 
 * input dividers
 xra1 sense da vss sky130_fd_pr__res_high_po w=1.5 l=81.8 $ 18 kohm, area for 0.18 % matching
-xrb1 da inp vss sky130_fd_pr__res_high_po w=1.5 l=8.47 $ 2.1 kohm, copy of xrb2 so both halves are the same
+xrb1 da inp vss sky130_fd_pr__res_high_po w=1.5 l=10.5 $ 2.6 kohm, copy of xrb2 so both halves are the same
 xra2 inp tp vss sky130_fd_pr__res_high_po w=1.5 l=81.8
-xrb2 tp vss vss sky130_fd_pr__res_high_po w=1.5 l=8.47 $ trim and hysteresis currents enter here, about 1.05 mV at sense per 0.5 uA
+xrb2 tp vss vss sky130_fd_pr__res_high_po w=1.5 l=10.5 $ trim and hysteresis currents enter here, about 1.3 mV at sense per 0.5 uA
 xra3 sref db vss sky130_fd_pr__res_high_po w=1.5 l=81.8
-xrb3 db inn vss sky130_fd_pr__res_high_po w=1.5 l=8.47
+xrb3 db inn vss sky130_fd_pr__res_high_po w=1.5 l=10.5
 xra4 inn tn vss sky130_fd_pr__res_high_po w=1.5 l=81.8
-xrb4 tn vss vss sky130_fd_pr__res_high_po w=1.5 l=8.47
+xrb4 tn vss vss sky130_fd_pr__res_high_po w=1.5 l=10.5
 
 * divider compensation
-xc1 sense inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, a little over the pair's gate, so a ramp reaches the pair without the 10 kohm lag
-xc3 sref inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1 sense inp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 300 fF, a little over the pair's gate, so a ramp reaches the pair without the 10 kohm lag
+xc3 sref inn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * trim dac
 xf16 sf ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
@@ -39,27 +39,27 @@ xs4 s4 trim4 tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2
 * the taps sit below 0.1 V, so n switches pass the currents at every code
 
 * hysteresis
-xh sh ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 $ 28 units, 30 mV each way at sense
+xh sh ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=23 $ 23 units, 30 mV each way at sense
 xhp sh hsp tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhn sh hsn tn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhd sh cal vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the current is steered, never switched off, so its source stays in saturation
 
 * input pair
-xm3 fa inn ptail ptail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=24 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ well on the common source, inputs reach 0.7 V at 1.62 V
-xm4 fb inp ptail ptail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=24 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xm3 fa inn ptail ptail sky130_fd_pr__pfet_01v8_lvt l=1 w=48 nf=12 ad=7.54 as=7.54 pd=56.42 ps=56.42 $ well on the common source, inputs reach 0.7 V at 1.62 V; area for offset
+xm4 fb inp ptail ptail sky130_fd_pr__pfet_01v8_lvt l=1 w=48 nf=12 ad=7.54 as=7.54 pd=56.42 ps=56.42
 
 * folded cascode
-xsk3 fa nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=18 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ the whole tail, so no branch starves
-xsk4 fb nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=18 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xsk3 fa nb vss vss sky130_fd_pr__nfet_01v8 l=2 w=32 nf=4 ad=5.8 as=5.8 pd=41.74 ps=41.74 $ the whole tail, so no branch starves; l=2 for matching at 0.19 V of vdsat
+xsk4 fb nb vss vss sky130_fd_pr__nfet_01v8 l=2 w=32 nf=4 ad=5.8 as=5.8 pd=41.74 ps=41.74
 xk3 ca vcas fa vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xk4 o1 vcas fb vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xl3 ca ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, for a gain near 20 and a fast o1
-xl4 o1 ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl3 ca ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short, for a fast o1; larger ones cost more delay than the offset they save
+xl4 o1 ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * second stage
-xq o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xl4
-xq3 d2 ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica at ca, so o2 trips where o1 equals ca
+xq o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xl4
+xq3 d2 ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica at ca, so o2 trips where o1 equals ca
 xd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq2 o2 d2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
