@@ -64,8 +64,10 @@ xls lx lg vss vss sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=240 ad=175 as=175 pd=
 cwlx lx vss 300f $ estimated wire load
 
 * anti-ringing switch
-* a transmission gate, since out reaches 1.4 V where an nmos alone would not pass
-xarn lx enb ar vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xarp lx en ar vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrar ar out vss sky130_fd_pr__res_high_po w=1.41 l=2.35 $ 0.8 kohm with the switch, near the lx tank impedance
+* the gate stays on the lx side, because its 2 pF on out would cost about 3 degrees of phase margin at tt
+xgarn en arn vdd vss power_stage_inv wn=2 wp=4
+xgarp arn arp vdd vss power_stage_inv wn=4 wp=8
+xarn lx arn ar vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.5 as=30.5 pd=222.2 ps=222.2 $ carries the lower half of the out range
+xarp lx arp ar vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=120 ad=88.5 as=88.5 pd=645.4 ps=645.4 $ low threshold keeps the gate under 90 ohm near 0.8 V at ss_cold, where both devices have only 0.8 V of drive
+xrar ar out vss sky130_fd_pr__res_high_po w=1.41 l=2.35 $ 0.82 kohm at tt, near the lx tank impedance
 .ends
