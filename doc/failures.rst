@@ -71,3 +71,20 @@ collapsed at the logic's input bridge on cmp. The comparator's hysteresis and th
 leave the cold circuit without one DC solution, so the whole-circuit benches now start from a
 supply ramp with ``uic``, as the chip powers up, and need no operating point
 (``benches/power_up.spice``). The same seed then gives 0.22 mA.
+
+Anti-ringing switch open near mid-rail at ss_cold
+-------------------------------------------------
+
+The first anti-ringing switch was a transmission gate of a 2 um NMOS and a 4 um PMOS in series
+with 0.8 kohm of res_high_po. Near 0.8 to 0.9 V on lx both devices have only about 0.8 V of gate
+drive, and body effect raises both thresholds. At ss_cold the gate measured 435 kohm at 0.9 V
+(4.2 kohm at tt), so the resonance of the inductor with the lx capacitance stayed undamped at 0.9 V
+out. The linear amplifier's loop gain there had a notch of 14 dB at 76 MHz and the closed-loop
+response one of 2.6 dB, and at ss_hot the loop gain had one of 2.2 dB.
+
+The gate is now a 200 um NMOS beside a 600 um pfet_01v8_lvt at L = 0.35 um. It stays under 90 ohm
+over 0.4 to 1.4 V at ss_cold, its worst corner, so the damping resistance seen at lx holds between
+0.67 and 0.94 kohm at every corner and out level (``r_damp_out_*`` of the deadtime bench).
+Neither notch is left. A first cut put the gate on the out side of the resistor, where its 2 pF
+loads out directly and cost about 3 degrees of phase margin at tt, so the gate stays on the lx
+side.

@@ -88,8 +88,10 @@ open class-AB fault in doc/failures.rst.
 | Closed-loop output inductance at 16 MHz, same point | at most 45 nH at ss_hot | 54 nH | 608 (ss_cold), 158 (ss_hot), 20 (ff_cold), 28 nH (ff_hot) | zout |
 | Comparator window at 0.9 V input | 60 mV | 61.6 mV | not run | comparator |
 | Comparator delay on a 4 mV/ns ramp, rising, 0.4/0.9/1.4 V input | at most 3 ns | 2.52/1.92/2.80 ns | not run | comparator |
-| Dead time, high side off to low side on, and back | 1 to 2.5 ns | 1.58, 1.39 ns | not run | deadtime |
-| Switch resistance, high and low side | 1.5 and 1 ohm at ss_hot | 1.13, 0.68 ohm | not run | deadtime |
+| Dead time, high side off to low side on, and back | 1 to 2.5 ns | 1.58, 1.39 ns | 2.49, 2.27 (ss_cold), 2.33, 1.87 (ss_hot), 1.06, 1.04 (ff_cold), 1.14, 1.05 ns (ff_hot) | deadtime |
+| Switch resistance, high and low side | 1.5 and 1 ohm at ss_hot | 1.13, 0.68 ohm | 1.44, 0.96 (ss_hot), 1.46, 0.69 (ss_cold), 0.91, 0.43 (ff_cold), 0.96, 0.81 ohm (ff_hot) | deadtime |
+| Delay cmp to lx, lx falling and rising | at most 3 ns | 0.47, 1.84 ns | 0.64, 2.88 ns (ss_cold) at worst | deadtime |
+| Damping resistance at lx, switches off, out 0.4, 0.9 and 1.4 V, at the lx resonance | near 830 ohm | 816, 783, 773 ohm | 896, 900, 837 (ss_cold), 941, 892, 865 (ss_hot), 691, 670, 669 (ff_cold), 681, 682, 692 ohm (ff_hot) | deadtime |
 
 ![1 MHz sine at tt](doc/figures/sine_tt.png)
 
@@ -103,7 +105,7 @@ The plot comes from the schematic, sine bench at tt, made by `make sim`.
 `make sim CORNER=ss_hot` runs another corner. Single benches run with
 `signoff sim signoff/newtrak.toml BENCH --corner tt`. The benches zout (closed-loop output
 impedance at 16 MHz), comparator (window and delay on a 4 mV/ns ramp) and deadtime (dead times,
-switch resistance) are run this way, because no row uses them.
+switch resistance, damping resistance) are run this way, because no row uses them.
 
 ## Tools
 
