@@ -11,13 +11,13 @@ xnc vcas vcas vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.5 nf=1 ad=0.145 as=0.145 p
 
 * input dividers
 xra1 sense da vss sky130_fd_pr__res_high_po w=1.5 l=81.8 $ 18 kohm, area for 0.18 % matching
-xrb1 da inp vss sky130_fd_pr__res_high_po w=1.5 l=10.5 $ 2.6 kohm, copy of xrb2 so both halves are the same
+xrb1 da inp vss sky130_fd_pr__res_high_po w=1.5 l=12.9 $ 3.2 kohm, copy of xrb2 so both halves are the same
 xra2 inp tp vss sky130_fd_pr__res_high_po w=1.5 l=81.8
-xrb2 tp vss vss sky130_fd_pr__res_high_po w=1.5 l=10.5 $ trim and hysteresis currents enter here, about 1.3 mV at sense per 0.5 uA
+xrb2 tp vss vss sky130_fd_pr__res_high_po w=1.5 l=12.9 $ trim and hysteresis currents enter here, about 1.6 mV at sense per 0.5 uA
 xra3 sref db vss sky130_fd_pr__res_high_po w=1.5 l=81.8
-xrb3 db inn vss sky130_fd_pr__res_high_po w=1.5 l=10.5
+xrb3 db inn vss sky130_fd_pr__res_high_po w=1.5 l=12.9
 xra4 inn tn vss sky130_fd_pr__res_high_po w=1.5 l=81.8
-xrb4 tn vss vss sky130_fd_pr__res_high_po w=1.5 l=10.5
+xrb4 tn vss vss sky130_fd_pr__res_high_po w=1.5 l=12.9
 
 * divider compensation
 xc1 sense inp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 300 fF, a little over the pair's gate, so a ramp reaches the pair without the 10 kohm lag
@@ -39,7 +39,7 @@ xs4 s4 trim4 tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2
 * the taps sit below 0.1 V, so n switches pass the currents at every code
 
 * hysteresis
-xh sh ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=23 $ 23 units, 30 mV each way at sense
+xh sh ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19 $ 19 units, 30 mV each way at sense
 xhp sh hsp tp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhn sh hsn tn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhd sh cal vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
