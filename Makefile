@@ -32,16 +32,16 @@ build/layout/linear_stage.gds: layout/linear_stage.tcl
 extract: build/extracted/linear_stage.reduced.spice
 
 build/extracted/linear_stage.reduced.spice: build/layout/linear_stage.gds scripts/reduce_extracted.py
-	signoff extract signoff/linear_stage.toml linear_stage
+	signoff extract -D extracted= signoff/linear_stage.toml linear_stage
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/linear_stage.spice $@
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/linear_stage.gds doc/figures/linear_stage_layout.png
 
-sim: build
+sim: build layout extract
 	signoff sim signoff/newtrak.toml sine --corner $(CORNER)
 	$(PYTHON) -m newtrak.plot sine build/signoff/newtrak.sim.sine/spec/sine/$(CORNER) \
-		doc/figures/sine_$(CORNER).png "schematic, sine bench, $(CORNER), make sim"
+		doc/figures/sine_$(CORNER).png "extracted linear stage, other blocks schematic; sine bench, $(CORNER), make sim"
 
 corners: build
 	$(PYTHON) scripts/corners.py --jobs 4

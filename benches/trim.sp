@@ -52,11 +52,11 @@ rpa out 0 50
 cpa out 0 24p
 
 * at each level a source carries the PA's current, so the stage idles, then a triangle of
-* 40 mA/us takes the stage to -6 mA (cmp low), +6 mA and -6 mA; it sinks beyond its
-* quiescent current for under 0.25 us at a time, which the coupled nmos gate covers
-iassist 0 out pwl(0 0 18u 0 18.2u 8m 19u 8m 19.15u 14m 19.45u 2m 19.75u 14m 19.9u 8m
-+ 20u 8m 20.2u 18m 21u 18m 21.15u 24m 21.45u 12m 21.75u 24m 21.9u 18m
-+ 22u 18m 22.2u 28m 23u 28m 23.15u 34m 23.45u 22m 23.75u 34m 23.9u 28m 24u 28m)
+* 100 mA/us takes the stage to -6 mA (cmp low), +6 mA and -6 mA, near the ripple's own slope;
+* a slower one outlasts the coupled nmos gate's sink at ff_cold and never reaches the low edge
+iassist 0 out pwl(0 0 18u 0 18.2u 8m 19u 8m 19.06u 14m 19.18u 2m 19.3u 14m 19.36u 8m
++ 20u 8m 20.2u 18m 21u 18m 21.06u 24m 21.18u 12m 21.3u 24m 21.36u 18m
++ 22u 18m 22.2u 28m 23u 28m 23.06u 34m 23.18u 22m 23.3u 34m 23.36u 28m 24u 28m)
 
 .control
 set num_threads=1
@@ -74,12 +74,12 @@ set code_text = "$&code"
 
 * window edges at each level: cmp rises as the sourced current grows, falls as it drops;
 * each edge is taken at its first crossing, because cmp may chatter as it trips
-meas tran up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=19.15u to=19.45u
-meas tran down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=19.45u to=19.75u
-meas tran up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=21.15u to=21.45u
-meas tran down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=21.45u to=21.75u
-meas tran up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=23.15u to=23.45u
-meas tran down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=23.45u to=23.75u
+meas tran up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=19.06u to=19.18u
+meas tran down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=19.18u to=19.3u
+meas tran up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=21.06u to=21.18u
+meas tran down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=21.18u to=21.3u
+meas tran up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=23.06u to=23.18u
+meas tran down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=23.18u to=23.3u
 let centre_0p4 = 500 * (up_0p4 + down_0p4)
 let centre_0p9 = 500 * (up_0p9 + down_0p9)
 let centre_1p4 = 500 * (up_1p4 + down_1p4)
@@ -100,12 +100,12 @@ set worst_text = "$&worst"
 alterparam untrimmed=1
 reset
 tran 1n 24u 0 5n uic
-meas tran mid_up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=19.15u to=19.45u
-meas tran mid_down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=19.45u to=19.75u
-meas tran mid_up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=21.15u to=21.45u
-meas tran mid_down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=21.45u to=21.75u
-meas tran mid_up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=23.15u to=23.45u
-meas tran mid_down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=23.45u to=23.75u
+meas tran mid_up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=19.06u to=19.18u
+meas tran mid_down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=19.18u to=19.3u
+meas tran mid_up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=21.06u to=21.18u
+meas tran mid_down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=21.18u to=21.3u
+meas tran mid_up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=23.06u to=23.18u
+meas tran mid_down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=23.18u to=23.3u
 let mid_0p4 = 500 * (mid_up_0p4 + mid_down_0p4)
 let mid_0p9 = 500 * (mid_up_0p9 + mid_down_0p9)
 let mid_1p4 = 500 * (mid_up_1p4 + mid_down_1p4)

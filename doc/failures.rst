@@ -53,13 +53,19 @@ comparator bench resolves at the five corners and at 0.4, 0.9 and 1.4 V, with a 
 Comparator offset from the folded cascode
 -----------------------------------------
 
-On 10 mismatch seeds at tt the comparator's trip with cal high spreads about 16 mV sigma at
-sense, and 7 of the 10 lie beyond the trim's 15 mV. The folded cascode's sinks (``xsk3``,
-``xsk4``) and its short top mirror (``xl3``, ``xl4``) carry as much current as the pair with a
-similar or larger gm, so their mismatch reaches the input through the pair's gm, and the divider
-doubles it at sense. Not fixed yet. Long, degenerated sinks and a longer, larger top mirror
-are the next cut. The offset's movement across 0.4 to 1.4 V is about 2 mV sigma end to end,
-mostly from the divider resistors.
+On 10 mismatch seeds at tt the first cut of the new comparator tripped with about 16 mV sigma
+of offset at sense (cal high, seeded DC sweeps), and 7 of the 10 lay beyond the trim's 15 mV.
+The folded cascode's sinks (``xsk3``, ``xsk4``) and its short top mirror (``xl3``, ``xl4``) carry
+as much current as the pair with a similar gm, so their mismatch reaches the input through the
+pair's gm, and the divider doubles it at sense.
+
+A pair of 48/1 um, sinks of 32/2 um and a mirror of 8/0.5 um bring it to about 10 mV sigma
+with the delay still near 2 ns. Larger mirrors took it to 6 mV but slowed the comparator to 3 to
+10 ns on the 4 mV/ns ramp (a 16/1 um lvt mirror, a 8/2 um one, a degenerated one, and a branch
+current cut to 10 uA), against the 3 ns of the loop-delay budget. The trim step is therefore
+1.6 mV at sense, for plus or minus 24 mV of range. With a 1.3 mV step one seed at ss_cold ran the
+search to code 0 and left 0.72 mA (``trim``, ss_cold sample 1). The offset's movement across 0.4
+to 1.4 V is about 2 mV sigma end to end, mostly from the divider resistors.
 
 Comparator units in the failing pfet bin
 ----------------------------------------
@@ -164,3 +170,33 @@ over 0.4 to 1.4 V at ss_cold, its worst corner, so the damping resistance seen a
 Neither notch is left. A first cut put the gate on the out side of the resistor, where its 2 pF
 loads out directly and cost about 3 degrees of phase margin at tt, so the gate stays on the lx
 side.
+
+Whole-circuit transients on Magic's extraction
+----------------------------------------------
+
+With the layout key in ``signoff/newtrak.toml`` the sine bench ran on Magic's extraction of the
+linear stage, in which every drawn finger is a device of its own (494 MOS against 60 in the
+schematic). No corner finished within the bench's 20 minutes. ``scripts/reduce_extracted.py``
+merges the fingers that share model, length and nets into one multi-finger device and drops the
+shorted dummies, keeping every parasitic capacitor, and the configurations point at that netlist
+through ``extracted``. The stability bench gives the same margins on both netlists (66.3 and
+66.3 degrees at tt, out 0.4 V), and the sine runs in about 8 minutes.
+
+Phase margin lost to the drawn stage's wiring
+---------------------------------------------
+
+The extraction adds about 3.3 pF of wiring, 0.38 pF of it on ``gp`` and 0.18 pF on each folding
+node. The margin at ff_cold fell from 60 to 47 degrees (``stability`` on the extracted stage).
+Cc is 2.3 pF and the nulling resistor 0.6 kohm, which give 61 degrees or more at every corner on
+the extracted stage.
+
+Output stage parked at ff_cold
+------------------------------
+
+The detector that parks ``gp`` and ``gn`` while the bias is off compared one copy of
+``ib_hold`` (13 uA at ff_cold) with a pull-down of 0.42/8 um whose gate sits at vdd. At ff_cold
+and 1.98 V that pull-down carries about 15 uA, so on some mismatch seeds ``ok`` fell, the park
+devices held ``gn`` at 0.05 V, and the stage could not sink at all. The trim bench gave no
+figure on two seeds at ff_cold, because the stage current never reached the window's lower edge
+(``trim``, ff_cold samples 2 and 7). The detector now has four copies against a 0.42/20 um
+pull-down, under 8 uA at ff_cold, and ``ok`` sits within 20 mV of vdd at every corner.

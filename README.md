@@ -28,12 +28,12 @@ the comparator's offset, so the buck and not the class-AB stage carries the DC l
 
 | Block | Cell | File | Ports |
 | --- | --- | --- | --- |
-| Linear amplifier | in `linear_stage` | spice/linear_amplifier.spice | vdd vss env out outs ib_la gp gn |
-| Current sense | in `linear_stage` | spice/current_sense.spice | vdd vss gp gn out cal ib_sense sense sref |
-| Linear stage | `linear_stage` | spice/linear_stage.spice | vdd vss env out outs ib_la cal ib_sense sense sref |
+| Linear amplifier | in `linear_stage` | spice/linear_amplifier.spice | vdd vss env out outs ib_la ib_hold gp gn |
+| Current sense | in `linear_stage` | spice/current_sense.spice | vdd vss gp gn out cal sense sref |
+| Linear stage | `linear_stage` | spice/linear_stage.spice, layout/linear_stage.tcl | vdd vss env out outs ib_la ib_hold cal sense sref |
 | Comparator | `comparator` | spice/comparator.spice | vdd vss sense sref trim0..trim4 cal ib_comp cmp |
 | Power stage | `power_stage` | spice/power_stage.spice | vdd vss cmp sw_en ib_drv lx out |
-| Bias | `bias` | spice/bias.spice | vdd vss en ib_la ib_sense ib_comp ib_drv |
+| Bias | `bias` | spice/bias.spice | vdd vss en ib_la ib_hold ib_comp ib_drv |
 | Calibration logic | | rtl/calibration.sv, rtl/wrapper.v, spice/calibration_logic.spice | clk en cmp buck_en trim[4:0] cal sw_en ready |
 | Top | | spice/newtrak.spice | vdd vss env out lx en clk buck_en ready |
 
@@ -47,56 +47,78 @@ While en is low the bias is off, both switches are off, and the logic holds cal 
 ready low and the trim code at 16. The envelope source must hold env at 0.45 V until ready rises.
 When en rises the bias starts, the amplifier drives the PA alone, and after a two-flop
 synchroniser and three cycles of settling the search decides one bit every two clock cycles.
-While cal is high the replicas are disconnected from the sense node and the comparator's
-hysteresis is off. Ready rises on the 16th rising edge of the 1 MHz clock after en, when cal falls
-and sw_en follows buck_en. With buck_en low the switches stay off and the anti-ringing switch
-damps lx to out, which is the linear-only mode of the bandwidth and stability rows.
+While cal is high the replicas' drains are switched from the sense node to out, and the
+comparator's hysteresis current is steered away from its inputs. Ready rises on the 16th rising
+edge of the 1 MHz clock after en, when cal falls and sw_en follows buck_en. With buck_en low the
+switches stay off and the anti-ringing switch (200 um NMOS, 600 um lvt PMOS and 0.8 kohm) damps
+lx to out, which is the linear-only mode of the bandwidth and stability rows. In linear-only mode
+at 1.62 V the output PMOS delivers about 19 mA at out 1.4 V (ss_cold), so the stage alone cannot
+carry the PA's 28 mA there, and the bandwidth rows are taken at 0.4 and 0.9 V.
+
+## Design
+
+The folded cascode drives the output PMOS gate `gp` alone. The output NMOS gate `gn` is
+quasi-floating: a 2 pF MIM capacitor couples it to `gp`, so both gates move together above about
+0.5 MHz, and 135 kohm of res_high_po holds its mean at the gate of four hold fingers of the
+output NMOS. The hold fingers carry 4/30 of the quiescent current, copied from `ib_hold`, with
+their drains brought to within about 0.1 V of out by a follower and a PMOS in weak inversion, so
+drain-induced threshold shift moves them as it moves the output NMOS. The stage therefore idles
+at about 1.6 mA at tt whatever the supply, and the PMOS carries the quiescent current plus the
+stage's mean output current, which the buck and the trim keep near zero. The DC sink capacity is
+the quiescent current. Larger sinks reach the NMOS only through the coupling capacitor, for times
+short against the hold's 0.3 us time constant, which covers the PA capacitance, the inductor's
+ripple and the handover from calibration. While no current flows in `ib_hold` (en low) `gp` is
+pulled to vdd and `gn` to vss. The technique is the quasi-floating-gate class-AB stage described
+by Lopez-Martin, Ramirez-Angulo, Carvajal and others ("Design of Two-Stage Class AB CMOS Buffers:
+A Systematic Approach", ETRI Journal).
+
+The comparator has one pfet_01v8_lvt pair, its n-well on the common source, behind matched
+res_high_po dividers of 0.5 on sense and sref, so the pair sees 0.2 to 0.7 V over the whole
+output range and its offset does not move from one pair to another. A folded cascode and a
+second stage whose pull-down copies a replica at the mirror's gate make it resolve in about 2 ns
+on a 4 mV/ns ramp. The trim DAC and the hysteresis enter as currents at the low taps of the
+dividers. The trim step is 1.3 mV at sense (plus or minus 20 mV of range), not 1 mV, because the
+pair, sinks and mirror that still resolve in under 3 ns leave about 10 mV sigma of untrimmed
+offset at sense, which a 15 mV range would not cover.
+
+The input pair is fed from the bias block's constant-gm loop alone, so its weak-inversion gm
+moves less from cold to hot than a current with the threshold branch in it. Miller compensation
+is 2.3 pF from `gp` through 0.6 kohm to out.
 
 ## Results
 
-Figures from `signoff run signoff/newtrak.toml` on the schematic netlists of this revision, with
-the kit's corner models (tt, ss_cold, ss_hot, ff_cold, ff_hot) and 10 fixed mismatch seeds a corner
-on the trim bench. They were measured on the schematic with its estimated wire loads, before the
-linear stage was drawn, and have not been rerun since.
+Figures from `signoff run signoff/newtrak.toml` on this revision: the linear stage is the
+extracted layout (Magic's capacitance extraction with its parallel fingers merged, see
+`scripts/reduce_extracted.py`), and the comparator, power stage, bias and logic buffers are
+schematics with their estimated wire loads. The corners are the kit's (tt, ss_cold, ss_hot,
+ff_cold, ff_hot), with 10 fixed mismatch seeds a corner on the trim bench. signoff prints the
+status of such a mixed netlist as "met on the schematic", because three of the four cells have
+no layout.
 
-| Row | Limit | tt | Worst (corner) | Bench | State |
-| --- | --- | --- | --- | --- | --- |
-| RMS tracking error, 1 MHz sine | at most 30 mV | 15.3 mV | 36.8 mV (ss_cold) | sine | met at tt, missed at ss_cold |
-| Best-fit delay, 1 MHz sine | under 25 ns | 1.6 ns | 2.8 ns (ss_hot) | sine | met |
-| Efficiency, 1 MHz sine | at least 55 % | 63.5 % | 48.7 % (ff_hot) | sine | missed at ff_hot |
-| DC current after trim | at most 0.5 mA | 0.28 mA | 0.39 mA (ff_cold, seed 5) | trim | met on 50 runs |
-| DC current at mid-scale code | printed | 1.20 mA | 1.21 mA (ff_cold, seed 9) | trim | printed |
-| Calibration time | at most 20 us | 16.0 us | 16.0 us | calibration | met |
-| Quiescent current | at most 4 mA at tt | 3.15 mA | | idle | met |
-| Bandwidth, 0.4 and 0.9 V out | at least 10 MHz | 98.8 MHz | 56.0 MHz (ss_hot) | bandwidth | met |
-| Phase margin, every crossing | at least 50 deg | 66.0 deg | 26.2 deg (ss_cold) | stability | missed at ss_cold |
-| Bias settling after the ramp | at most 5 us | 0.06 us | 0.22 us (ss_cold) | startup | met |
+RESULTS_TABLE
 
-The tt column of the trim rows is the worst of the 10 seeds at tt. The rows not yet met, and the
-parts not yet built (the model, the logic's own bench, reset test and flow, the layout of the
-linear stage, the datasheet and three planted faults), are listed in signoff/pending with their
-reasons. `doc/failures.rst` keeps the design failures met so far, `doc/attempts.rst` the attempts
-on the phase margin, and `doc/design_review.rst` the review of the plan.
-
-Block figures behind the budgets, from `signoff sim signoff/newtrak.toml BENCH --corner C` on the
-schematic. The output stage misses its idle-point budgets at tt and both ss corners, which is the
-open class-AB fault in doc/failures.rst.
-
-| Figure | Budget | tt | Other corners | Bench |
-| --- | --- | --- | --- | --- |
-| Idle gm2 of the output stage, out 0.9 V, no DC load | at least 45 mS | 42.1 mS | 4.3 (ss_cold), 20.8 (ss_hot), 71.6 (ff_cold), 70.8 mS (ff_hot) | zout (--schematic) |
-| Output stage quiescent current, same point | about 1.5 mA | 1.73 mA | 0.05 (ss_cold), 0.77 (ss_hot), 3.06 (ff_cold), 4.96 mA (ff_hot) | zout (--schematic) |
-| Closed-loop output inductance at 16 MHz, same point | at most 45 nH at ss_hot | 54 nH | 608 (ss_cold), 158 (ss_hot), 20 (ff_cold), 28 nH (ff_hot) | zout |
-| Comparator window at 0.9 V input | 60 mV | 61.6 mV | not run | comparator |
-| Comparator delay on a 4 mV/ns ramp, rising, 0.4/0.9/1.4 V input | at most 3 ns | 2.52/1.92/2.80 ns | not run | comparator |
-| Dead time, high side off to low side on, and back | 1 to 2.5 ns | 1.58, 1.39 ns | 2.49, 2.27 (ss_cold), 2.33, 1.87 (ss_hot), 1.06, 1.04 (ff_cold), 1.14, 1.05 ns (ff_hot) | deadtime |
-| Switch resistance, high and low side | 1.5 and 1 ohm at ss_hot | 1.13, 0.68 ohm | 1.44, 0.96 (ss_hot), 1.46, 0.69 (ss_cold), 0.91, 0.43 (ff_cold), 0.96, 0.81 ohm (ff_hot) | deadtime |
-| Delay cmp to lx, lx falling and rising | at most 3 ns | 0.47, 1.84 ns | 0.64, 2.88 ns (ss_cold) at worst | deadtime |
-| Damping resistance at lx, switches off, out 0.4, 0.9 and 1.4 V, at the lx resonance | near 830 ohm | 816, 783, 773 ohm | 896, 900, 837 (ss_cold), 941, 892, 865 (ss_hot), 691, 670, 669 (ff_cold), 681, 682, 692 ohm (ff_hot) | deadtime |
+The rows not yet met and the parts not yet built (the model, the logic's own bench, reset test
+and flow, the datasheet and two planted faults) are listed in signoff/pending with their
+reasons, with the block budgets that the design does not meet. `doc/failures.rst` keeps the
+design failures met so far, `doc/attempts.rst` the attempts on the phase margin, and
+`doc/design_review.rst` the reviews of the plan.
 
 ![1 MHz sine at tt](doc/figures/sine_tt.png)
 
-The plot comes from the schematic, sine bench at tt, made by `make sim`.
+![1 MHz sine at ff_hot, the worst tracking corner](doc/figures/sine_ff_hot.png)
+
+Both plots come from the sine bench of that run (extracted linear stage), made by
+`python3 -m newtrak.plot` (`make sim CORNER=...` makes them again).
+
+### Block figures
+
+The block benches run at the five corners and at six crossed corners that the supply and
+temperature ranges allow (ss at -40 C with the resistors and capacitors low, ff at 85 C and
+1.62 V, sf and fs at both temperature ends at 1.62 V), on the schematics, by `make corners`.
+No row is locked on them.
+
+<!-- corners:begin -->
+<!-- corners:end -->
 
 ### Drawn linear stage
 
