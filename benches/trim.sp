@@ -52,8 +52,8 @@ rpa out 0 50
 cpa out 0 24p
 
 * at each level a source carries the PA's current, so the stage idles, then a triangle of
-* 100 mA/us takes the stage to -6 mA (cmp low), +6 mA and -6 mA, near the ripple's own slope;
-* a slower one outlasts the coupled nmos gate's sink at ff_cold and never reaches the low edge
+* 100 mA/us, near the ripple's own slope, takes the stage to -6 mA (cmp low), +6 mA and -6 mA;
+* the sink beyond Iq lasts under 0.1 us at a time, which the coupled nmos gate covers
 iassist 0 out pwl(0 0 18u 0 18.2u 8m 19u 8m 19.06u 14m 19.18u 2m 19.3u 14m 19.36u 8m
 + 20u 8m 20.2u 18m 21u 18m 21.06u 24m 21.18u 12m 21.3u 24m 21.36u 18m
 + 22u 18m 22.2u 28m 23u 28m 23.06u 34m 23.18u 22m 23.3u 34m 23.36u 28m 24u 28m)
