@@ -52,11 +52,11 @@ rpa out 0 50
 cpa out 0 24p
 
 * at each level a source carries the PA's current, so the stage idles, then a triangle of
-* 100 mA/us, near the ripple's own slope, takes the stage to -6 mA (cmp low), +6 mA and -6 mA;
-* the sink beyond Iq lasts under 0.1 us at a time, which the coupled nmos gate covers
-iassist 0 out pwl(0 0 18u 0 18.2u 8m 19u 8m 19.06u 14m 19.18u 2m 19.3u 14m 19.36u 8m
-+ 20u 8m 20.2u 18m 21u 18m 21.06u 24m 21.18u 12m 21.3u 24m 21.36u 18m
-+ 22u 18m 22.2u 28m 23u 28m 23.06u 34m 23.18u 22m 23.3u 34m 23.36u 28m 24u 28m)
+* 100 mA/us, near the ripple's own slope, takes the stage to -8 mA (cmp low), +8 mA and -8 mA,
+* past both edges at mid-scale code too; the sink beyond Iq lasts under 0.15 us at a time
+iassist 0 out pwl(0 0 18u 0 18.2u 8m 19u 8m 19.08u 16m 19.24u 0 19.4u 16m 19.48u 8m
++ 20u 8m 20.2u 18m 21u 18m 21.08u 26m 21.24u 10m 21.4u 26m 21.48u 18m
++ 22u 18m 22.2u 28m 23u 28m 23.08u 36m 23.24u 20m 23.4u 36m 23.48u 28m 24u 28m)
 
 .control
 set num_threads=1
@@ -74,12 +74,12 @@ set code_text = "$&code"
 
 * window edges at each level: cmp rises as the sourced current grows, falls as it drops;
 * each edge is taken at its first crossing, because cmp may chatter as it trips
-meas tran up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=19.06u to=19.18u
-meas tran down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=19.18u to=19.3u
-meas tran up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=21.06u to=21.18u
-meas tran down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=21.18u to=21.3u
-meas tran up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=23.06u to=23.18u
-meas tran down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=23.18u to=23.3u
+meas tran up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=19.08u to=19.24u
+meas tran down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=19.24u to=19.4u
+meas tran up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=21.08u to=21.24u
+meas tran down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=21.24u to=21.4u
+meas tran up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=23.08u to=23.24u
+meas tran down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=23.24u to=23.4u
 let centre_0p4 = 500 * (up_0p4 + down_0p4)
 let centre_0p9 = 500 * (up_0p9 + down_0p9)
 let centre_1p4 = 500 * (up_1p4 + down_1p4)
@@ -89,43 +89,58 @@ set trimmed_0p9 = "$&centre_0p9"
 set trimmed_1p4 = "$&centre_1p4"
 set window_text = "$&window_0p9"
 let worst = abs(centre_0p4)
-if abs(centre_0p9) > worst
+if abs(centre_0p9) gt worst
   let worst = abs(centre_0p9)
 end
-if abs(centre_1p4) > worst
+if abs(centre_1p4) gt worst
   let worst = abs(centre_1p4)
 end
 set worst_text = "$&worst"
 
-alterparam untrimmed=1
-reset
-tran 1n 24u 0 5n uic
-meas tran mid_up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=19.06u to=19.18u
-meas tran mid_down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=19.18u to=19.3u
-meas tran mid_up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=21.06u to=21.18u
-meas tran mid_down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=21.18u to=21.3u
-meas tran mid_up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=23.06u to=23.18u
-meas tran mid_down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=23.18u to=23.3u
-let mid_0p4 = 500 * (mid_up_0p4 + mid_down_0p4)
-let mid_0p9 = 500 * (mid_up_0p9 + mid_down_0p9)
-let mid_1p4 = 500 * (mid_up_1p4 + mid_down_1p4)
-let mid_worst = abs(mid_0p4)
-if abs(mid_0p9) > mid_worst
-  let mid_worst = abs(mid_0p9)
-end
-if abs(mid_1p4) > mid_worst
-  let mid_worst = abs(mid_1p4)
-end
-
 echo "dc_current_ma = $worst_text"
-echo "untrimmed_ma = $&mid_worst"
 echo "trim_code = $code_text"
 echo "centre_ma_out0p4 = $trimmed_0p4"
 echo "centre_ma_out0p9 = $trimmed_0p9"
 echo "centre_ma_out1p4 = $trimmed_1p4"
 echo "window_ma_out0p9 = $window_text"
-echo "untrimmed_centre_ma_out0p4 = $&mid_0p4"
-echo "untrimmed_centre_ma_out0p9 = $&mid_0p9"
-echo "untrimmed_centre_ma_out1p4 = $&mid_1p4"
+
+* at mid-scale code an edge can lie beyond the triangle; a failed measure keeps the
+* value set here, and the untrimmed figure is then left unprinted
+alterparam untrimmed=1
+reset
+tran 1n 24u 0 5n uic
+let missing = 1000
+let mid_up_0p4 = missing
+let mid_down_0p4 = missing
+let mid_up_0p9 = missing
+let mid_down_0p9 = missing
+let mid_up_1p4 = missing
+let mid_down_1p4 = missing
+meas tran mid_up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=19.08u to=19.24u
+meas tran mid_down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=19.24u to=19.4u
+meas tran mid_up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=21.08u to=21.24u
+meas tran mid_down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=21.24u to=21.4u
+meas tran mid_up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=23.08u to=23.24u
+meas tran mid_down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=23.24u to=23.4u
+let found = (mid_up_0p4 lt missing) and (mid_down_0p4 lt missing) and (mid_up_0p9 lt missing)
+let found = found and (mid_down_0p9 lt missing) and (mid_up_1p4 lt missing) and (mid_down_1p4 lt missing)
+if found
+  let mid_0p4 = 500 * (mid_up_0p4 + mid_down_0p4)
+  let mid_0p9 = 500 * (mid_up_0p9 + mid_down_0p9)
+  let mid_1p4 = 500 * (mid_up_1p4 + mid_down_1p4)
+  let mid_worst = abs(mid_0p4)
+  if abs(mid_0p9) gt mid_worst
+    let mid_worst = abs(mid_0p9)
+  end
+  if abs(mid_1p4) gt mid_worst
+    let mid_worst = abs(mid_1p4)
+  end
+  echo "untrimmed_ma = $&mid_worst"
+  echo "untrimmed_centre_ma_out0p4 = $&mid_0p4"
+  echo "untrimmed_centre_ma_out0p9 = $&mid_0p9"
+  echo "untrimmed_centre_ma_out1p4 = $&mid_1p4"
+else
+  echo "trim: an edge at mid-scale code lies beyond the triangle, no untrimmed figure"
+end
 .endc
 .end

@@ -30,7 +30,7 @@ set mos_table {
   xmc    pfet_01v8       40  0.15 8  hold   sf     hd
   xmhk   nfet_01v8       2   0.5  1  hold   nbias  vss
   xmok   pfet_01v8_lvt   32  1    8  ok     ib_hold vdd
-  xmokn  nfet_01v8       0.42 20  1  ok     vdd    vss
+  xmokn  nfet_01v8       0.42 8   1  ok     vdd    vss
   xmokp  pfet_01v8       0.84 0.15 1 okb    ok     vdd
   xmoki  nfet_01v8       0.42 0.15 1 okb    ok     vss
   xmparkp pfet_01v8      1   0.15 1  gp     ok     vdd

@@ -46,7 +46,7 @@ xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, dominant pole of 
 
 * output devices parked while the bias is off
 xmok ok ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=32 nf=8 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 4 copies, ok high once ib_hold flows, so no port for en is needed
-xmokn ok vdd vss vss sky130_fd_pr__nfet_01v8 l=20 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ under 8 uA even at ff_cold and 1.98 V, against 36 uA or more from the copies
+xmokn ok vdd vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 15 uA at ff_cold and 1.98 V, against 53 uA from the copies
 xmokp okb ok vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmoki okb ok vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmparkp gp ok vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few uA is enough, the gates see only leakage while parked

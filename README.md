@@ -138,14 +138,16 @@ The picture is rendered from the GDS by scripts/layout_png.py (`make layout-png`
 
 ## Running
 
-    make sim     # whole-circuit sine bench at tt, its figures and doc/figures/sine_tt.png
-    make layout  # the drawn linear stage, build/layout/linear_stage.gds
-    make test    # builds the logic library and kit netlists, runs pytest, then signoff run on every configuration
+    make sim       # whole-circuit sine bench at tt on the extracted linear stage, and doc/figures/sine_tt.png
+    make layout    # the drawn linear stage, build/layout/linear_stage.gds
+    make extract   # Magic's extraction of it with the parallel fingers merged, for the simulations
+    make corners   # block benches at the five and the six crossed corners, into the table above
+    make test      # logic library, kit netlists, layout, pytest, then signoff run on every configuration
 
 `make sim CORNER=ss_hot` runs another corner. Single benches run with
-`signoff sim signoff/newtrak.toml BENCH --corner tt`. The benches zout (closed-loop output
-impedance at 16 MHz), comparator (window and delay on a 4 mV/ns ramp) and deadtime (dead times,
-switch resistance, damping resistance) are run this way, because no row uses them.
+`signoff sim signoff/newtrak.toml BENCH --corner tt`. The zout bench reads device currents by
+name and needs `--schematic`. `make layout-png` renders doc/figures/linear_stage_layout.png
+from the GDS with the klayout module of `$PYTHON_EXE`.
 
 ## Tools
 
@@ -153,7 +155,10 @@ switch resistance, damping resistance) are run this way, because no row uses the
   figure to the locked limits. Only a last line of SIGNOFF PASS is signed off. While rows stand in
   signoff/pending the last line is SIGNOFF OPEN.
 - ngspice 45 with d_cosim and its vlnggen script, Verilator and Icarus Verilog.
-- The sky130A kit under `$PDK_ROOT`, for the device models and the standard-cell netlists.
+- The sky130A kit under `$PDK_ROOT`, for the device models, the standard-cell netlists and
+  Magic's device generators.
+- Magic and Netgen, which draw, extract and match the linear stage, and KLayout, whose sky130
+  deck checks its DRC.
 - Python 3.11 with numpy, scipy, matplotlib and pytest, pinned in requirements.txt. Every package
   that the project names is served by PyPI here.
 
