@@ -188,10 +188,16 @@ netlists and figures.
        gives only while en is high.
      - ``idle`` prints the supply current before enable (3.3 uA at tt).
 
-Changes since the review
-------------------------
+Changes since the reviews
+-------------------------
 
 The linear amplifier has a sense port ``outs`` beside its output ``out``. The gain network hangs
 from ``outs``, and the two are tied in the top cell. The stability bench puts its injection source
 between them, because a loop-gain probe cannot be placed inside a drawn cell. This change has not
 been reviewed.
+
+The current sense no longer takes a bias current. The bias block's second output, once
+``ib_sense``, is now ``ib_hold`` and feeds the linear amplifier's hold fingers and the detector
+that parks the output stage while the bias is off. The comparator's trim step is 1.6 mV at sense
+instead of 1 mV, because its untrimmed offset is about 10 mV sigma. These changes have not been
+reviewed.

@@ -109,7 +109,9 @@ no layout.
 | Bias settling after the ramp | at most 5 us | 0.18 us | 0.39 us (ss_cold) | startup | met |
 
 The run took 20 minutes on 8 cores (with the block benches of `make corners` running beside
-it). The trim rows are the worst of 10 fixed seeds a corner. On two of the 50 the search ends
+it). The trim rows are the worst of 10 fixed seeds a corner. The mid-scale figure comes from
+`signoff sim signoff/newtrak.toml trim --corner tt` after a fix to the deck's comparison of the
+mid-scale edges, which had left that printed-only row unmeasured in the whole run. On two of the 50 the search ends
 within one code of the range (ss_cold, seeds 1 and 8), because the comparator's untrimmed offset
 is about 10 mV sigma at sense (see its note in doc/failures.rst). The drawn linear stage's own
 configuration, `signoff run signoff/linear_stage.toml`, gives DRC clean in KLayout's deck and
@@ -149,7 +151,12 @@ has its replica fingers at both ends and in the middle, and the output NMOS has 
 at each end and the hold fingers in the middle. The MIM capacitors have a row of their own. Its
 analog configuration, signoff/linear_stage.toml, checks DRC in both decks, LVS, and the
 closed-loop bandwidth on the extracted netlist. The comparator, power stage and bias are
-simulated there from their schematics.
+simulated there from their schematics. The cell is 267.2 by 327.2 um (87,430 um2, from
+`linear_stage.area_um2`), and its wiring adds 3.4 pF of capacitance (`linear_stage.wiring_fF`).
+Magic extracts every drawn finger as a device of its own, so `make extract` merges the fingers
+that share model, length and nets (494 MOS become 71) and drops the shorted dummies, keeping
+every parasitic capacitor. Both configurations simulate that netlist. The stability bench gives
+66.30 and 66.31 degrees at tt, out 0.4 V, on the two netlists.
 
 ![Layout of the linear stage](doc/figures/linear_stage_layout.png)
 
