@@ -101,19 +101,19 @@ no layout.
 | Best-fit delay, 1 MHz sine | under 25 ns | 2.2 ns | 3.1 ns (ss_cold) | sine | met |
 | Efficiency, 1 MHz sine | at least 55 % | 64.6 % | 59.3 % (ff_hot) | sine | met |
 | DC current after trim, worst of out 0.4, 0.9 and 1.4 V | at most 0.5 mA | 0.38 mA (seed 7) | 0.48 mA (ss_cold, seed 8) | trim | met on 50 runs |
-| DC current at mid-scale code, worst of the three levels | printed | 0.33 to 1.69 mA over the 10 seeds | | trim | printed |
+| DC current at mid-scale code, worst of the three levels | printed | 1.65 mA (seed 1) | 0.16 to 2.44 mA over the 50 runs | trim | printed |
 | Calibration time | at most 20 us | 16.0 us | 16.0 us | calibration | met |
 | Quiescent current | at most 4 mA at tt | 3.22 mA (1.9 uA before enable) | | idle | met |
 | Bandwidth, 0.4 and 0.9 V out | at least 10 MHz (stretch 20) | 65.4 MHz | 41.1 MHz (ss_cold, 0.9 V) | bandwidth | met |
 | Phase margin, every crossing, 0.4, 0.9 and 1.4 V out | at least 50 deg | 66.7 deg | 61.9 deg (ff_cold, 0.4 V) | stability | met |
 | Bias settling after the ramp | at most 5 us | 0.18 us | 0.39 us (ss_cold) | startup | met |
 
-The run took 20 minutes on 8 cores (with the block benches of `make corners` running beside
-it). The trim rows are the worst of 10 fixed seeds a corner. The mid-scale figure comes from
-`signoff sim signoff/newtrak.toml trim --corner tt` after a fix to the deck's comparison of the
-mid-scale edges, which had left that printed-only row unmeasured in the whole run. On two of the 50 the search ends
-within one code of the range (ss_cold, seeds 1 and 8), because the comparator's untrimmed offset
-is about 10 mV sigma at sense (see its note in doc/failures.rst). The drawn linear stage's own
+The figures are those of the whole CI run on a clean clone of this revision (`bash .ci/run`,
+15 minutes 22 seconds on 8 cores, of which `signoff run signoff/newtrak.toml` took about 14),
+which agree with the run before it to the last digit shown. The trim rows are the worst of 10
+fixed seeds a corner. On two of the 50 the search ends within one code of the range (ss_cold,
+seeds 1 and 8), because the comparator's untrimmed offset is about 10 mV sigma at sense (see
+its note in doc/failures.rst). The drawn linear stage's own
 configuration, `signoff run signoff/linear_stage.toml`, gives DRC clean in KLayout's deck and
 Magic's, LVS matched, and bandwidth_extracted of 41.1 MHz at worst (ss_cold, 0.9 V out; limit
 10, stretch 20), SIGNOFF PASS.
