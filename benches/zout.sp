@@ -35,7 +35,7 @@ foreach level 0p4 0p9 1p4
   * the nmos takes part only through the coupling capacitor
   let coupling = mag(v(xlinear.gn) / v(xlinear.gp))
   let gm2 = ($gm_p + $gm_n * coupling) * 1e3
-  let iq_p = -1e3 * $i_p
+  let iq_p = 1e3 * abs($i_p)
   let iq_n = 1e3 * $i_n
   echo "out_v_out$level = $out_dc"
   echo "l_eq_nh_out$level = $&l_eq"

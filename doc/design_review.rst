@@ -142,8 +142,9 @@ netlists and figures.
      - The hold's time constant is 0.3 us (135 kohm with 2.2 pF), so gn is back at its idle
        level about 2 us after ready.
      - ``sine`` at ff_hot (efficiency); a run of the sine deck at ff_hot that saved gn and
-       both output devices' currents showed gn within 4 mV of its idle level 2.5 us after
-       ready.
+       both output devices' currents, on the schematic of an earlier cut (hold of 25 units,
+       Cc of 1.5 pF), showed gn within 4 mV of its idle level 2.5 us after ready. It has
+       not been repeated on the final stage.
    * - DR-15
      - serious
      - With complementary comparator pairs the offset moves from one pair's to the other's

@@ -134,7 +134,7 @@ gain fell, the static error reached 18 mV at out 0.9 V with the PA load, and the
 error at tt rose from 13.3 to 19.2 mV (``sine`` at tt, the two versions side by side). The
 sinks are now twice as wide from their own 4/0.5 reference, for 0.1 V of Vdsat, the NMOS
 cascodes are at L = 0.3 um, and the cascode bias is the first one again. The static error is
-within 10 mV from 0.4 to 1.4 V at tt and ff_hot, and from 0.4 to 0.9 V at every corner
+within 10 mV from 0.4 to 0.9 V at every corner, and 10.0 and 8.7 mV at 1.4 V at tt and ff_hot
 (``transfer``).
 
 Phase margin at ff_cold with a 1.3 kohm nulling resistor

@@ -18,7 +18,7 @@ xdn1 dn cal out vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.48 as=3.48 pd=
 xdn2 dn calb out vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8 ad=7.25 as=7.25 pd=57.8 ps=57.8
 
 * cal inverter
-xip calb cal vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 120 um of switch gates in about 0.3 ns
+xip calb cal vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the switches' 160 um of nmos and pmos gate through calb
 xin calb cal vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * summing resistor

@@ -29,7 +29,7 @@ xmpc3 m1 vcp top1 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=12 nf=4 ad=2.61 as=2.
 xmpc4 gp vcp top2 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=12 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
 
 * quasi-floating nmos gate
-xccab gn gp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, about 9 times the output nmos gate; top plate on gn so that the bottom plate's load falls on the driven gp
+xccab gn gp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, gn follows 0.92 to 0.94 of gp at 16 MHz (zout); top plate on gn so that the bottom plate's load falls on the driven gp
 xrhold gn hold vss sky130_fd_pr__res_high_po w=0.35 l=148 $ 135 kohm, 0.3 us with the coupling cap, so gn is back at its idle level 2 us after ready
 
 * hold fingers
@@ -46,7 +46,7 @@ xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, dominant pole of 
 
 * output devices parked while the bias is off
 xmok ok ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=32 nf=8 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 4 copies, ok high once ib_hold flows, so no port for en is needed
-xmokn ok vdd vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 15 uA at ff_cold and 1.98 V, against 53 uA from the copies
+xmokn ok vdd vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 14 uA at ff_cold and 1.98 V, the copies in triode hold ok within 40 mV of vdd
 xmokp okb ok vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmoki okb ok vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmparkp gp ok vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few uA is enough, the gates see only leakage while parked
