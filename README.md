@@ -64,8 +64,8 @@ output NMOS. The hold fingers carry 4/30 of the quiescent current, copied from `
 their drains brought to within about 0.1 V of out by a follower and a PMOS in weak inversion, so
 drain-induced threshold shift moves them as it moves the output NMOS. The stage therefore idles
 at about 1.6 mA at tt (1.3 to 2.2 mA over the corners), and the PMOS carries the quiescent
-current plus the stage's mean output current, which the buck and the trim keep near zero. The DC sink capacity is
-the quiescent current. Larger sinks reach the NMOS only through the coupling capacitor, for times
+current plus the stage's mean output current, which the buck and the trim keep near zero. The
+DC sink capacity is the quiescent current. Larger sinks reach the NMOS only through the coupling capacitor, for times
 short against the hold's 0.3 us time constant, which covers the PA capacitance, the inductor's
 ripple and the handover from calibration. While no current flows in `ib_hold` (en low) `gp` is
 pulled to vdd and `gn` to vss. The technique is the quasi-floating-gate class-AB stage described
