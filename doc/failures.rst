@@ -200,3 +200,18 @@ devices held ``gn`` at 0.05 V, and the stage could not sink at all. The trim ben
 figure on two seeds at ff_cold, because the stage current never reached the window's lower edge
 (``trim``, ff_cold samples 2 and 7). The detector now has four copies against a 0.42/20 um
 pull-down, under 8 uA at ff_cold, and ``ok`` sits within 20 mV of vdd at every corner.
+
+No transient start at the ss corners with a 20 um pull-down
+-----------------------------------------------------------
+
+A first mend of the park detector lengthened its pull-down to 0.42/20 um. Every transient from
+the supply ramp at ss_cold and ss_hot then stopped at its first time point ("Timestep too
+small", sine, calibration and trim benches), while the operating points and the AC benches ran.
+The pull-down is back at 0.42/8 um, and the four copies alone give the margin.
+
+Trim deck compared with a redirection
+-------------------------------------
+
+The trim deck first tested its mid-scale edges with ``<``, which ngspice's control language
+reads as an input redirection, so the test never held and the run was voided on every seed.
+The deck compares with ``lt`` and ``gt``.
