@@ -109,8 +109,8 @@ no layout.
 | Bias settling after the ramp | at most 5 us | 0.18 us | 0.39 us (ss_cold) | startup | met |
 
 The figures are those of the whole CI run on a clean clone of this revision (`bash .ci/run`,
-15 minutes 22 seconds on 8 cores, of which `signoff run signoff/newtrak.toml` took about 14),
-which agree with the run before it to the last digit shown. The trim rows are the worst of 10
+17 minutes 7 seconds on 8 cores, of which `signoff run signoff/newtrak.toml` took about 14),
+which agree with the two whole runs before it to the last digit shown. The trim rows are the worst of 10
 fixed seeds a corner. On two of the 50 the search ends within one code of the range (ss_cold,
 seeds 1 and 8), because the comparator's untrimmed offset is about 10 mV sigma at sense (see
 its note in doc/failures.rst). The drawn linear stage's own
