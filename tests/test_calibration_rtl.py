@@ -18,8 +18,8 @@ def test_calibration_rtl(tmp_path):
                    check=True)
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
     print(run.stdout)
-    counts = re.search(r"^logic: (\d+) passed, (\d+) failed$", run.stdout, re.M)
-    assert run.returncode == 0 and counts, "the RTL bench did not finish"
-    passed, failed = map(int, counts.groups())
-    assert passed >= 70
-    assert failed == 0, "\n".join(line for line in run.stdout.splitlines() if line.startswith("MISS"))
+    cases = re.search(r"^cases = (\d+)$", run.stdout, re.M)
+    failures = re.search(r"^failures = (\d+)$", run.stdout, re.M)
+    assert run.returncode == 0 and cases and failures, "the RTL bench did not finish"
+    assert int(cases.group(1)) >= 90
+    assert int(failures.group(1)) == 0, "\n".join(line for line in run.stdout.splitlines() if line.startswith("MISS"))
