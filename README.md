@@ -118,8 +118,8 @@ configuration, `signoff run signoff/linear_stage.toml`, gives DRC clean in KLayo
 Magic's, LVS matched, and bandwidth_extracted of 41.1 MHz at worst (ss_cold, 0.9 V out; limit
 10, stretch 20), SIGNOFF PASS.
 
-The rows not yet met and the parts not yet built (the model, the logic's own bench, reset test
-and flow, the datasheet and two planted faults) are listed in signoff/pending with their
+The rows not yet met and the parts not yet built (the model, the logic's flow, the datasheet and
+the model's planted fault) are listed in signoff/pending with their
 reasons, with the block budgets that the design does not meet. `doc/failures.rst` keeps the
 design failures met so far, `doc/attempts.rst` the attempts on the phase margin, and
 `doc/design_review.rst` the reviews of the plan.
@@ -130,6 +130,26 @@ design failures met so far, `doc/attempts.rst` the attempts on the phase margin,
 
 Both plots come from the sine bench of that run (extracted linear stage), made by
 `python3 -m newtrak.plot` (`make sim CORNER=...` makes them again).
+
+### Calibration logic
+
+The logic bench, `python3 -m newtrak.logic_bench`, first runs the comparator's transistor bench
+(benches/comparator.sp) at tt and takes its trip point with cal high at out 0.9 V (0.154 mV at code
+16), its trim step and direction (1.572 mV a code, the trip point falling as the code rises), its
+window (59.9 mV) and its delays (1.89 and 2.13 ns). tests/rtl/tb_calibration.sv runs
+rtl/calibration.sv in Icarus Verilog around a comparator model with those figures, its hysteresis
+acting only while cal is low, and compares trim, cal, sw_en and ready at every falling clock edge
+and after every fall of en with a model of the search written in the testbench. Its 91 cases
+approach each of the 32 trip points from 0.05 mV on either side, raise en at four clock phases, drop
+en after each of the 15 edges before ready, toggle buck_en before and after ready, hold the
+comparator high and low, and sweep the input through the window after ready while the code must
+hold. `signoff sim signoff/newtrak.toml logic` gives failures = 0 over 2258 checks. The reset test,
+`python3 -m newtrak.reset_test` (tests/rtl/tb_reset.sv), starts the logic with every signal unknown,
+holds en low with the clock running and with it stopped, and counts the output bits still x or z
+after 3.5 us. `signoff sim signoff/newtrak.toml reset` gives unknown_outputs = 0, where a copy of
+the RTL without the asynchronous clear gives 8. The planted fault tests/faults/cmp_sample_edge.patch
+moves the comparator's first sampling flop to the rising edge, and the logic bench then reports 779
+failures.
 
 ### Block figures
 
