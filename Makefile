@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build logic kit layout extract layout-png sim corners pytest signoff test clean
+.PHONY: all build logic kit layout extract layout-png sim corners flow pytest signoff test clean
 
 all: build
 
@@ -45,6 +45,9 @@ sim: build layout extract
 
 corners: build
 	$(PYTHON) scripts/corners.py --jobs 4
+
+flow:
+	flow/run.sh build/flow
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
