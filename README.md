@@ -118,8 +118,8 @@ configuration, `signoff run signoff/linear_stage.toml`, gives DRC clean in KLayo
 Magic's, LVS matched, and bandwidth_extracted of 41.1 MHz at worst (ss_cold, 0.9 V out; limit
 10, stretch 20), SIGNOFF PASS.
 
-The rows not yet met and the parts not yet built (the model, the logic's own bench, reset test
-and flow, the datasheet and two planted faults) are listed in signoff/pending with their
+The rows not yet met and the parts not yet built (the model, the logic's own bench and reset test,
+the datasheet and two planted faults) are listed in signoff/pending with their
 reasons, with the block budgets that the design does not meet. `doc/failures.rst` keeps the
 design failures met so far, `doc/attempts.rst` the attempts on the phase margin, and
 `doc/design_review.rst` the reviews of the plan.
@@ -264,12 +264,28 @@ every parasitic capacitor. Both configurations simulate that netlist. The stabil
 
 The picture is rendered from the GDS by scripts/layout_png.py (`make layout-png`).
 
+### Laid-out calibration logic
+
+flow/run.sh takes rtl/calibration.sv through the kit's OpenROAD flow scripts for sky130hd, with
+flow/config.mk and the constraints in flow/calibration.sdc, and leaves every output in the folder
+it is given (build/flow for `make flow`). The flow repairs timing at the slow corner (ss, 100 C,
+1.60 V) and the fast one (ff, -40 C, 1.95 V) together, with a 0.2 ns hold margin. The script then
+times the routed block on its extracted parasitics with each corner's Liberty alone, under the
+1 MHz clock and a 5% derate early and late, and runs the kit's KLayout deck on the GDS. The `flow`
+bench of signoff/newtrak.toml runs the script and reads its reports with scripts/flow_figures.py.
+`signoff sim signoff/newtrak.toml flow` gave no routing, antenna or KLayout violation, a setup
+slack of 97.58 ns at the slow corner and 99.07 ns at the fast one, and a hold slack of 0.81 and
+0.23 ns, in 2 minutes 34 seconds on two cores. The setup figures are those of trim, which must
+settle within the first 100 ns of the period so that the comparator has settled when cmp is
+sampled on the falling edge.
+
 ## Running
 
     make sim       # whole-circuit sine bench at tt on the extracted linear stage, and doc/figures/sine_tt.png
     make layout    # the drawn linear stage, build/layout/linear_stage.gds
     make extract   # Magic's extraction of it with the parallel fingers merged, for the simulations
     make corners   # block benches at the five and the six crossed corners, into the table above
+    make flow      # the calibration logic through the OpenROAD flow, into build/flow
     make test      # logic library, kit netlists, layout, pytest, then signoff run on every configuration
 
 `make sim CORNER=ss_hot` runs another corner. Single benches run with
@@ -285,6 +301,8 @@ from the GDS with the klayout module of `$PYTHON_EXE`.
 - ngspice 45 with d_cosim and its vlnggen script, Verilator and Icarus Verilog.
 - The sky130A kit under `$PDK_ROOT`, for the device models, the standard-cell netlists and
   Magic's device generators.
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and KLayout, which lay out the
+  calibration logic.
 - Magic and Netgen, which draw, extract and match the linear stage, and KLayout, whose sky130
   deck checks its DRC.
 - Python 3.11 with numpy, scipy, matplotlib and pytest, pinned in requirements.txt. Every package
