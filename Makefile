@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build logic kit layout extract layout-png sim corners flow pytest signoff test clean
+.PHONY: all build logic kit layout extract layout-png sim corners flow datasheet pytest signoff test clean
 
 all: build
 
@@ -48,6 +48,17 @@ corners: build
 
 flow:
 	flow/run.sh build/flow
+
+# tables and curves of doc/datasheet.rst from the last signoff run of both configurations
+RUN ?= the last signoff run
+MODEL_TT := build/signoff/newtrak/spec/model/tt
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py "$(RUN)"
+	$(PYTHON) -m newtrak.plot response build/signoff/linear_stage/spec/bandwidth \
+		doc/figures/response.png "extracted linear stage; bandwidth bench of $(RUN)"
+	$(PYTHON) -m newtrak.plot ofdm $(MODEL_TT) doc/figures/ofdm_tt.png "model at tt; model bench of $(RUN)"
+	$(PYTHON) -m newtrak.plot efficiency $(MODEL_TT) doc/figures/efficiency_tt.png \
+		"model with the tt parameters of the model bench of $(RUN)"
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -215,3 +215,56 @@ Trim deck compared with a redirection
 The trim deck first tested its mid-scale edges with ``<``, which ngspice's control language
 reads as an input redirection, so the test never held and the run was voided on every seed.
 The deck compares with ``lt`` and ``gt``.
+
+Model sine efficiency under the transistors' by 4.4 points
+----------------------------------------------------------
+
+The model's first supply law charged the linear stage's PMOS with every milliampere the stage
+sourced and never less than its idle current, max(i, 0) above quiescent. At tt it gave 60.3 %
+on the 1 MHz sine at mid-scale code against the transistors' 64.7 % (``model``, tt, scratch
+run). In the transistors the quasi-floating NMOS moves with the PMOS at the ripple's frequency,
+so the PMOS current falls while the stage sinks. The ``classab`` bench now drives a 16 MHz
+triangle of plus or minus 8 mA into out in linear-only mode and measures the supply current's
+rise, and the model uses the class-AB law (i + sqrt(i^2 + 4 I_ab^2)) / 2 - I_ab with I_ab fitted
+to it.
+
+Triangle bench measured the PA's current
+----------------------------------------
+
+The first ``classab`` deck kept the PA's 50 ohm on out, so the stage sourced 18 mA and the
+triangle rode on the PMOS alone, and its pulse had a zero width, which ngspice replaces with the
+run's length, so the source stepped to its top and stayed. The supply current fell by 3.2 mA
+under a "zero-mean" triangle. The deck now has no DC load, as in tracking, and a 0.1 ns top.
+
+Model switched at 11 MHz against the transistors' 18 MHz
+--------------------------------------------------------
+
+The model converted the comparator's 60 mV window to current with the sense gain measured at
+DC, 5.8 mV/mA at tt. At DC the hold keeps the NMOS current fixed and only the PMOS replica
+moves, but at the ripple's frequency both output devices and both replicas move, and the gain is
+10.1 mV/mA (``zout``, 16 MHz, extracted). The transistors' sense node swung 94 mV for 11 mA of
+ripple in a sine run at tt. ``zout`` now prints the 16 MHz gain, and the model takes the window
+at it and the centre, which sets the mean current, at the DC gain.
+
+Model ripple from the inductor's whole current
+----------------------------------------------
+
+A version that moved out by Z times the inductor's current, with the PA's own current left to
+the measured bandwidth, put the 18 mA DC load through the real part of the low-frequency output
+impedance, about 40 mV of offset at ff_hot, which the one-pole amplifier has no droop to cancel.
+The model now moves out by the impedance times the linear stage's own current, with the PA's
+resistance in parallel, since the PA takes its share of the ripple.
+
+Impedance file names read as variables
+--------------------------------------
+
+``wrdata zout_out$level.dat`` in the ``zout`` deck failed with "level.dat: no such variable",
+because ngspice takes the dot as part of the variable's name. The files have no extension.
+
+Comparator model of the logic bench never evaluated
+---------------------------------------------------
+
+The first run of the logic bench gave 940 failures. Its comparator model was guarded by
+``$isunknown({trim, cal})``, which returned 1 for known values in Icarus 13, so cmp never moved.
+The guard is now ``(^{trim, cal}) !== 1'bx``. The same bench first failed to compile because
+``edge`` and ``before`` are SystemVerilog keywords.

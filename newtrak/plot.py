@@ -1,7 +1,11 @@
 """Figures for the datasheet.
 
     python3 -m newtrak.plot sine RUN_DIR OUT.png "source note"
+    python3 -m newtrak.plot response BENCH_DIR OUT.png "source note"
+    python3 -m newtrak.plot ofdm MODEL_RUN_DIR OUT.png "source note"
+    python3 -m newtrak.plot efficiency MODEL_RUN_DIR OUT.png "source note"
 """
+import json
 import sys
 from pathlib import Path
 
@@ -11,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from newtrak import measure, post  # noqa: E402
+from newtrak import measure, model, post  # noqa: E402
 
 
 def sine(folder, target, note):
@@ -36,7 +40,71 @@ def sine(folder, target, note):
     figure.savefig(target)
 
 
-PLOTS = {"sine": sine}
+def _finish(figure, target, note):
+    figure.text(0.01, 0.01, note, fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+
+
+def response(folder, target, note):
+    """Closed-loop response at every corner and level in a bandwidth bench's run folders."""
+    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    for run in sorted(Path(folder).iterdir()):
+        table = run / "response.dat"
+        if not table.is_file():
+            continue
+        frequency, real, imaginary = post.read_table(table, 3).T
+        gain = 20 * np.log10(np.abs(real + 1j * imaginary))
+        f3db = measure.bandwidth_3db(frequency, real + 1j * imaginary) / 1e6
+        axis.semilogx(frequency, gain, lw=0.8,
+                      label=f"{run.name.replace('_venv_', ', env ')} V: {f3db:.0f} MHz")
+    axis.set_xlim(1e5, 1e9)
+    axis.set_ylim(-20, 12)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("out / env (dB)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=6, ncol=2, loc="lower left")
+    axis.set_title("closed-loop response, linear-only mode with the PA load", fontsize=9)
+    _finish(figure, target, note)
+
+
+def ofdm(folder, target, note, span=4e-6):
+    """Model output against 2 x env over a stretch of the OFDM-like record."""
+    data = np.load(Path(folder) / "ofdm.npz")
+    time, wanted, out = data["time"], data["target"], data["out"]
+    start = time[0] + 10e-6
+    keep = (time >= start) & (time < start + span)
+    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    axis.plot((time[keep] - start) * 1e6, out[keep], lw=0.6, label="out (model)")
+    axis.plot((time[keep] - start) * 1e6, wanted[keep], lw=0.8, ls="--", label="2 x env")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="upper right", fontsize=8)
+    axis.set_title("5 MHz, 8 dB PAR OFDM-like envelope", fontsize=9)
+    _finish(figure, target, note)
+
+
+def efficiency(folder, target, note):
+    """Model efficiency into the PA at constant output levels, calibrated code."""
+    params = model.Parameters.load(Path(folder) / "parameters.json")
+    levels = np.linspace(0.4, 1.4, 11)
+    values = []
+    for level in levels:
+        time = np.array([0.0, 6e-6])
+        result = model.simulate(params, time, np.full(2, level / 2))
+        values.append(100 * result.efficiency(3e-6))
+    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    axis.plot(levels, values, marker="o", ms=3)
+    axis.set_xlabel("out (V), 50 ohm PA")
+    axis.set_ylabel("efficiency (%)")
+    axis.grid(alpha=0.3)
+    axis.set_title("efficiency at constant output (model)", fontsize=9)
+    _finish(figure, target, note)
+
+
+PLOTS = {"sine": sine, "response": response, "ofdm": ofdm, "efficiency": efficiency}
 
 
 def main(argv):

@@ -1,0 +1,248 @@
+Newtrak envelope-tracking supply modulator
+==========================================
+
+Newtrak supplies the transmit power amplifier of a low-power radio on SKY130 and makes its supply
+follow the RF envelope. A class-AB linear amplifier in a non-inverting gain of 2 sets the output
+from a 0.2 to 0.7 V envelope, so the PA supply spans 0.4 to 1.4 V with 10 MHz of envelope
+bandwidth. A synchronous buck in parallel with it carries the low-frequency bulk of the load
+current through an off-chip 2.2 uH inductor. A hysteretic comparator watches the linear stage's
+output current through 1/15 replicas of its output devices and switches the buck whenever that
+current leaves a window, so the linear stage carries only the inductor's ripple and the fast part
+of the envelope. A successive-approximation search at enable trims the comparator, so that the
+buck and not the class-AB stage carries the DC load current.
+
+Block diagram
+-------------
+
+::
+
+    env ──► LINEAR AMPLIFIER (gain 2, class AB) ──────────────┬──► out ──► PA
+               gp, gn │                                        │
+                      ▼                                        │
+            CURRENT SENSE (replicas 1/15) ──► sense, sref      │
+                                                 │             │
+                        trim[4:0], cal ──► COMPARATOR (window, trim DAC)
+                                                 │ cmp         │
+    clk, en, buck_en ──► CALIBRATION LOGIC ◄─────┘             │
+         ready ◄──────── cal, sw_en │                          │
+                                    ▼                          │
+            POWER STAGE (dead time, anti-ringing switch) ──► lx ──[2.2 uH]──┘
+    BIAS (constant gm with a threshold branch, start-up) ──► every block
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - supply
+     - 1.8 V rail for every block, 1.62 to 1.98 V
+   * - vss
+     - ground
+     -
+   * - env
+     - analog in
+     - envelope, 0.2 to 0.7 V, from a source of 50 ohm or less
+   * - out
+     - analog out
+     - PA supply, 2 x env
+   * - lx
+     - analog out
+     - switch node, to the off-chip inductor whose other end is at out
+   * - en
+     - digital in
+     - enable; low holds the bias off, both switches off and the logic in reset
+   * - clk
+     - digital in
+     - 1 MHz calibration clock
+   * - buck_en
+     - digital in
+     - high selects tracking, low the linear-only mode
+   * - ready
+     - digital out
+     - high once the trim code is held and the chosen mode runs
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Envelope env
+     - 0.2
+     -
+     - 0.7
+     - V
+   * - PA load at out
+     -
+     - 50 ohm parallel 24 pF
+     -
+     -
+   * - Inductor (off chip), series loss
+     -
+     - 2.2 uH, 6.9 ohm
+     -
+     -
+   * - Calibration clock
+     -
+     - 1
+     -
+     - MHz
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold
+(1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with the kit's resistors and capacitors high at ss
+and low at ff.
+
+Modes
+-----
+
+Tracking (buck_en high) is the normal mode. The buck switches whenever the linear stage's current
+leaves the comparator's window (about 60 mV at sense, or 7 mA of linear-stage current on the
+ripple), so its switching frequency follows Vout (VDD - Vout) / (VDD L dI) and is highest at
+0.9 V out. The linear stage holds out at 2 x env and carries the inductor's ripple.
+
+Linear-only (buck_en low) keeps both switches off after calibration, and the anti-ringing switch
+damps lx to out. The linear stage then drives the PA alone. Its output PMOS is sized for the
+envelope's fast peaks, so at 1.62 V it cannot carry the PA's 28 mA at 1.4 V out (see Limitations).
+
+Calibration runs at every rise of en. The envelope source must hold env at 0.45 V until ready
+rises. While cal is high the replicas are switched from the sense node to out and the
+comparator's hysteresis is off, so the comparator decides on its own offset at the window's
+centre.
+
+Start-up and calibration timing
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Event
+     - Time
+   * - en rises
+     - bias starts, settled within 0.4 us at every corner (startup bench, schematic)
+   * - rising clock edges 1 and 2
+     - en synchroniser
+   * - edges 3 to 5
+     - settle wait, trim at mid-scale code 16
+   * - edges 6 to 15
+     - five bits, two edges each: a trial is applied on a rising edge, cmp is sampled on the
+       next falling and rising edges, and the bit is taken on the rising edge after
+   * - edge 16
+     - cal falls, ready rises, sw_en follows buck_en
+   * - en falls
+     - logic returns to reset at once (asynchronous clear)
+
+Calibration is done 16.0 us after en at every corner (calibration bench, transistors and logic).
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is listed below with its source. "Extracted linear stage, other
+blocks schematic" is the whole circuit with the drawn linear stage as extracted by Magic (its
+fingers merged) and the comparator, power stage, bias and logic buffers as schematics with
+estimated wire loads. Model rows come from the behavioural model (newtrak/model.py), whose
+parameters the model bench takes from block simulations at the same corner, with the extracted
+linear stage. Min and max are taken over the corners (and the seeds where a row has them), typ is
+the value at tt. The output noise is an estimate from .noise of the linear stage in linear-only
+mode, because ngspice has no periodic noise analysis and its devices are silent in transient. It
+enters the model as a seeded noise source band-limited to 10 MHz.
+
+.. generated tables begin
+.. generated tables end
+
+Curves
+------
+
+.. figure:: figures/sine_tt.png
+
+   1 MHz sine, 0.4 to 1.4 V out, at tt (sine bench, extracted linear stage, other blocks
+   schematic).
+
+.. figure:: figures/sine_ff_hot.png
+
+   The same at ff_hot, the corner of the worst tracking error.
+
+.. figure:: figures/response.png
+
+   Closed-loop response in linear-only mode with the PA load, every corner at out 0.4 and 0.9 V
+   (bandwidth bench of signoff/linear_stage.toml, extracted linear stage).
+
+.. figure:: figures/ofdm_tt.png
+
+   The model's output against 2 x env on the OFDM-like envelope at tt (model bench).
+
+.. figure:: figures/efficiency_tt.png
+
+   Efficiency at constant output into the 50 ohm PA (model, parameters from the tt model bench).
+
+.. figure:: figures/linear_stage_layout.png
+
+   Layout of the linear stage, 267.2 by 327.2 um.
+
+Behavioural model
+-----------------
+
+The model runs on any envelope and returns the output, the supply current and the linear
+stage's current. The linear amplifier is a gain-of-2 stage with one closed-loop pole at the
+measured bandwidth, the measured slew rates, and a closed-loop output impedance of L_eq in
+parallel with R_p, fitted from 8 to 64 MHz to the zout bench's sweep, through which the
+inductor's current moves the output. The current sense has its DC gain for the mean current and
+its 16 MHz gain for the window. The comparator has the measured window, centre at mid-scale code,
+trim step and delays, and the model runs the logic's search on it. The power stage has its
+delays, dead times (with the body diode conducting), switch resistances and drive energy a cycle.
+The supply current is the quiescent current of the idle bench, the high-side switch's current and
+the linear stage's PMOS current above idle, which follows the class-AB law
+(i + sqrt(i^2 + 4 I_ab^2)) / 2 - I_ab with I_ab fitted to a 16 MHz triangle of output current.
+
+The OFDM-like envelope (newtrak/envelopes.py) is the magnitude of a QPSK multicarrier signal
+occupying plus or minus 2.5 MHz, clipped and band-limited to 5 MHz over a fixed number of rounds
+until its peak-to-average power ratio is 8 dB, and mapped from zero to its peak onto 0.4 to
+1.4 V. The record is 80 us with a fixed seed. The tracking error is taken after the same best-fit
+delay removal as the sine bench, over the whole record and over its second half, and the two
+agree within 1 mV at every corner (model bench, ofdm_settling_mv). The model is held against the
+transistors on the 1 MHz sine's efficiency, with both runs starting at the mid-scale code and
+taken over the same two whole cycles.
+
+Calibration logic
+-----------------
+
+The calibration logic (rtl/calibration.sv) is checked in Icarus by a self-checking testbench
+around a comparator model with the offset, trim step, window and delays of the comparator's
+transistors at tt, and by a reset test that counts unknown outputs with en low, the clock running
+and stopped. flow/run.sh takes it through the kit's OpenROAD flow on sky130_fd_sc_hd at the slow
+and fast corners with a 5% derate. Their rows are in the table above.
+
+Limitations
+-----------
+
+- In linear-only mode at 1.62 V the output PMOS gives 19.6 to 25 mA at 1.4 V out against the PA's
+  28 mA, so the static error there is 70 to 139 mV. Tracking is not affected, because the buck
+  carries the DC current.
+- The DC sink capacity of the linear stage is its quiescent current. Larger sinks are served only
+  for times short against 0.3 us.
+- The trim step is 1.6 mV at sense, and the search can end within one code of the range at
+  ss_cold.
+- The model does not include the coupling of lx edges into out through the anti-ringing switch,
+  which shows in the transistor waveforms as spikes of a few nanoseconds at each switching edge.

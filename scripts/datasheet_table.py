@@ -1,0 +1,191 @@
+"""Write the datasheet's tables of characteristics from a signoff run.
+
+    python3 scripts/datasheet_table.py RUN_NAME [doc/datasheet.rst]
+
+Reads spec/values.csv of build/signoff/newtrak and build/signoff/linear_stage, the rows'
+limits from signoff/*.limits.toml, the model bench's printed figures from its run folders,
+and signoff/pending, and replaces the text between the two marker comments of the datasheet.
+"""
+import csv
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN = ".. generated tables begin"
+END = ".. generated tables end"
+
+SOURCES = {
+    "model": "model, parameters from block runs with the extracted linear stage",
+    "logic": "RTL in Icarus, comparator figures from its transistors at tt",
+    "reset": "RTL in Icarus",
+    "flow": "OpenROAD flow, sky130_fd_sc_hd",
+    "bandwidth_extracted": "extracted linear stage",
+}
+MIXED = "extracted linear stage, other blocks schematic"
+
+MODEL_FIGURES = [
+    ("noise_uv", "Output noise, 1 kHz to 10 MHz, out 0.9 V, estimate from .noise", "uV"),
+    ("ofdm_switching_mhz", "Mean switching frequency on the OFDM-like envelope", "MHz"),
+    ("trim_code", "Trim code the model's search selects", ""),
+    ("sine_model_efficiency_pct", "Efficiency, 1 MHz sine at mid-scale code (model)", "%"),
+    ("sine_transistor_efficiency_pct", "Efficiency, 1 MHz sine at mid-scale code (transistors)",
+     "%"),
+    ("sine_model_rms_mv", "RMS tracking error, 1 MHz sine at mid-scale code (model)", "mV"),
+    ("sine_transistor_rms_mv",
+     "RMS tracking error, 1 MHz sine at mid-scale code (transistors)", "mV"),
+    ("l_eq_fit_nh_out0p9", "L_eq fitted from 8 to 64 MHz, out 0.9 V", "nH"),
+    ("r_parallel_fit_ohm_out0p9", "R_p across L_eq, out 0.9 V", "ohm"),
+    ("classab_iq_ma", "I_ab of the class-AB supply law", "mA"),
+]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def limits():
+    rows = {}
+    for path in sorted((ROOT / "signoff").glob("*.limits.toml")):
+        config = tomllib.loads(path.read_text())
+        for row in config.get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def values(config):
+    path = ROOT / "build" / "signoff" / config / "spec" / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: run signoff first")
+    found = {}
+    with path.open() as table:
+        for entry in csv.DictReader(table):
+            found.setdefault(entry["row"], []).append(entry)
+    return found
+
+
+def pending():
+    reasons = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            reasons[key] = reason.strip()
+    return reasons
+
+
+def number(value):
+    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+def source(row):
+    if row["name"] in SOURCES:
+        return SOURCES[row["name"]]
+    bench = row["figure"].split(".")[0]
+    return SOURCES.get(bench, MIXED)
+
+
+def conditions(row):
+    parts = []
+    if "corners" in row:
+        parts.append(", ".join(row["corners"]) + " only")
+    for name, points in row.get("at", {}).items():
+        points = points if isinstance(points, list) else [points]
+        parts.append(f"{name} = " + ", ".join(str(p) for p in points))
+    if "samples" in row:
+        parts.append(f"{row['samples']} seeds a corner")
+    return "; ".join(parts) if parts else "all corners"
+
+
+def limit(row):
+    if row.get("stretch") and "min" not in row and "max" not in row:
+        return "printed"
+    text = []
+    if "min" in row:
+        text.append(f">= {row['min']}")
+    if "max" in row:
+        text.append(f"<= {row['max']}")
+    return " and ".join(text) + (" (stretch)" if row.get("stretch") else "")
+
+
+def list_table(title, header, body, widths):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {widths}", ""]
+    for cells in [header] + body:
+        lines.append("   * - " + cells[0])
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines
+
+
+def characteristics(rows, measured, reasons):
+    body = []
+    for name, row in rows.items():
+        entries = measured.get(name, [])
+        numbers = [float(e["value"]) for e in entries if e["value"] not in ("", None)]
+        typical = [float(e["value"]) for e in entries
+                   if e["value"] and e["where"].split()[0] == "tt"]
+        if numbers:
+            cells = [number(min(numbers)),
+                     number(statistics.median(typical)) if typical else "",
+                     number(max(numbers))]
+        else:
+            key = next((k for k in reasons if k.endswith(f":spec:{name}")), None)
+            cells = ["", "", "", ]
+            cells[1] = "not measured" + (f": {reasons[key]}" if key else "")
+        body.append([row.get("about", name), conditions(row), *cells, row.get("unit", ""),
+                     limit(row), source(row)])
+    return body
+
+
+def model_figures():
+    runs = sorted((ROOT / "build/signoff/newtrak/spec/model").glob("*"))
+    printed = {}
+    for run in runs:
+        log = run / "command.log"
+        if not log.is_file():
+            continue
+        for line in log.read_text().splitlines():
+            match = FIGURE.match(line)
+            if match:
+                printed.setdefault(match.group(1), {})[run.name] = float(match.group(2))
+    body = []
+    for name, about, unit in MODEL_FIGURES:
+        corners = printed.get(name, {})
+        if not corners:
+            body.append([about, "", "not printed", "", unit])
+            continue
+        body.append([about, number(min(corners.values())), number(corners.get("tt", float("nan"))),
+                     number(max(corners.values())), unit])
+    return body
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(__doc__, file=sys.stderr)
+        return 2
+    run = argv[1]
+    target = ROOT / (argv[2] if len(argv) == 3 else "doc/datasheet.rst")
+    rows = limits()
+    measured = values("newtrak")
+    measured.update(values("linear_stage"))
+    reasons = pending()
+
+    text = [BEGIN, "", f".. generated by scripts/datasheet_table.py from {run}; do not edit", ""]
+    text += list_table(
+        "Electrical characteristics over the corners",
+        ["Parameter", "Conditions", "Min", "Typ (tt)", "Max", "Unit", "Limit", "Source"],
+        characteristics(rows, measured, reasons), "30 14 7 7 7 5 10 20")
+    text += [""]
+    text += list_table(
+        "Figures of the model bench over the corners",
+        ["Figure", "Min", "tt", "Max", "Unit"], model_figures(), "50 10 10 10 8")
+    text += ["", f"Run: {run}.", "", END]
+
+    document = target.read_text()
+    start, stop = document.find(BEGIN), document.find(END)
+    if start < 0 or stop < 0:
+        raise SystemExit(f"{target} lacks the markers {BEGIN!r} and {END!r}")
+    target.write_text(document[:start] + "\n".join(text) + document[stop + len(END):])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
