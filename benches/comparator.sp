@@ -5,7 +5,7 @@ newtrak comparator: window, centre and delay on a 4 mV/ns ramp at three input le
 
 * sense and sref around the common mode, each through the current sense source resistance
 vcm out vss 0.9
-vdiff sense_src out pwl(0 -50m 2n -50m 19.5n 20m 820n 44m 836n -20m 1636n -44m 1638n -50m 1640n -50m 1665n 50m 1675n 50m 1700n -50m)
+vdiff sense_src out pwl(0 -50m 2n -50m 19.5n 5m 820n 44m 836n -5m 1636n -44m 1638n -50m 1640n -50m 1665n 50m 1675n 50m 1700n -50m)
 voffset sense_in sense_src 0
 rsense sense_in sense 175
 rsref out sref 175
@@ -39,7 +39,7 @@ foreach level 0p4 0p9 1p4
   let vhigh = v(vdd)[0]
   set vhi = "$&vhigh"
 
-  * edges on the 0.03 mV/ns stretches, about 0.5 mV beyond the static trip
+  * edges on the 0.05 mV/ns stretches, about 1 mV beyond the static trip
   meas tran edge_up find vd_mv when v(cmp)=vh rise=1 from=19.5n to=820n
   meas tran edge_down find vd_mv when v(cmp)=vh fall=1 from=836n to=1636n
 

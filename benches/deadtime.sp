@@ -99,7 +99,7 @@ echo "r_damp_out_0v9 = $&r_damp_out_0v9"
 echo "r_damp_out_1v4 = $&r_damp_out_1v4"
 
 * switching
-tran 10p 1u 0 40p
+tran 10p 1u 0 100p
 let vdd_v = v(vdd1)[0]
 
 * switch thresholds at 100 nA per square, from the ramped replicas

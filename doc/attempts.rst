@@ -52,3 +52,47 @@ The third attempt met the row.
        Cc of 1.8 pF on ``gp`` alone with 0.8 kohm of nulling resistance.
      - 71 to 88 degrees at ss_cold, 60 degrees or more at every corner.
      - ``signoff sim signoff/newtrak.toml stability`` at each corner, schematic.
+
+ofdm_tracking at ss_hot and ff_hot
+----------------------------------
+
+Met by the second design attempt below. The row asks for at most 28 mV rms on the OFDM-like
+envelope in the model, whose parameters come from block runs with the extracted linear stage.
+Most of that error is the inductor's ripple through the linear stage's closed-loop output
+impedance, which is 60 to 107 nH at 16 MHz at out 0.9 V over the corners against the 45 nH budget
+(output_stage_l_eq in signoff/pending). The runs are the ``model`` bench of a scratch
+configuration that lists it with the four cells of ``signoff/newtrak.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Attempt
+     - What was tried
+     - Figure
+     - Run
+   * - 1
+     - Comparator window of 60 mV (19 hysteresis units), switching at about 16 MHz at 0.9 V.
+       The model's output impedance was L_eq parallel to R_p fitted from 8 to 64 MHz.
+     - 26.5 mV at tt, 31.1 at ss_cold, 36.2 at ss_hot, 18.2 at ff_cold, 33.5 at ff_hot. The same
+       model put the 1 MHz sine's error 10 to 40 % above the transistors'.
+     - ``model`` at the five corners.
+   * - 1a
+     - No change to the design. The model takes the impedance as the ``zout`` bench measures it
+       from 10 kHz to 1 GHz, carries the linear stage's own current through it in parallel with
+       the PA's 50 ohm, and its 16 MHz triangle test agrees with the transistors' within 11 %.
+     - 30.7 mV at ss_hot, with the sine's error 11 % above the transistors' (26.5 against
+       23.9 mV).
+     - ``model`` at ss_hot.
+   * - 2
+     - Comparator window of 32 mV (10 hysteresis units). The ripple's steps are the impedance
+       times the inductor's slope at any window, but the resistive part of the impedance sees
+       the current's excursion, which the narrower window halves. The switching frequency rises
+       to about 30 MHz, and the model's sine efficiency falls by 0.2 points at ss_hot.
+     - 27.1 mV at ss_hot, 24.3 at ff_hot; the transistors' 1 MHz sine error at mid-scale code
+       falls from 23.9 to 21.4 mV at ss_hot, and their efficiency on it at ff_hot from 59.3 to
+       58.7 %.
+     - ``model`` at ss_hot and at ff_hot.
+
+The margin at ss_hot is 0.9 mV. A larger one needs the output stage's gm, which the efficiency
+row at ff_hot bounds.

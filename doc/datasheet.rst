@@ -118,9 +118,10 @@ Modes
 -----
 
 Tracking (buck_en high) is the normal mode. The buck switches whenever the linear stage's current
-leaves the comparator's window (about 60 mV at sense, or 7 mA of linear-stage current on the
-ripple), so its switching frequency follows Vout (VDD - Vout) / (VDD L dI) and is highest at
-0.9 V out. The linear stage holds out at 2 x env and carries the inductor's ripple.
+leaves the comparator's window (32 mV at sense, about 3 mA of linear-stage current at the
+ripple's frequency, plus the loop's delay), so its switching frequency follows
+Vout (VDD - Vout) / (VDD L dI) and is highest at 0.9 V out. The linear stage holds out at
+2 x env and carries the inductor's ripple.
 
 Linear-only (buck_en low) keeps both switches off after calibration, and the anti-ringing switch
 damps lx to out. The linear stage then drives the PA alone. Its output PMOS is sized for the
