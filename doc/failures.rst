@@ -268,3 +268,12 @@ The first run of the logic bench gave 940 failures. Its comparator model was gua
 ``$isunknown({trim, cal})``, which returned 1 for known values in Icarus 13, so cmp never moved.
 The guard is now ``(^{trim, cal}) !== 1'bx``. The same bench first failed to compile because
 ``edge`` and ``before`` are SystemVerilog keywords.
+
+Comparator window read at the start of its ramp
+-----------------------------------------------
+
+With 10 hysteresis units the comparator bench gave a 40 mV window, and with 6 and 4 units no
+edge at all. Its slow stretches started at plus and minus 20 mV, inside which a 60 mV window's
+edges lay, so a narrower window's upper edge was passed before the stretch began and read at its
+first point (20.03 mV). The stretches now start at plus and minus 5 mV and rise at 0.05 mV/ns,
+and the bench gives 31.7 mV for 10 units at tt.

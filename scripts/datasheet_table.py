@@ -22,9 +22,9 @@ SOURCES = {
     "logic": "RTL in Icarus, comparator figures from its transistors at tt",
     "reset": "RTL in Icarus",
     "flow": "OpenROAD flow, sky130_fd_sc_hd",
-    "bandwidth_extracted": "extracted linear stage",
 }
 MIXED = "extracted linear stage, other blocks schematic"
+DRAWN = "extracted linear stage (signoff/linear_stage.toml)"
 
 MODEL_FIGURES = [
     ("noise_uv", "Output noise, 1 kHz to 10 MHz, out 0.9 V, estimate from .noise", "uV"),
@@ -46,10 +46,10 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def limits():
     rows = {}
-    for path in sorted((ROOT / "signoff").glob("*.limits.toml")):
-        config = tomllib.loads(path.read_text())
-        for row in config.get("spec", []):
-            rows[row["name"]] = row
+    for config in ("newtrak", "linear_stage"):
+        path = ROOT / "signoff" / f"{config}.limits.toml"
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            rows[row["name"]] = dict(row, config=config)
     return rows
 
 
@@ -78,13 +78,14 @@ def number(value):
 
 
 def source(row):
-    if row["name"] in SOURCES:
-        return SOURCES[row["name"]]
-    bench = row["figure"].split(".")[0]
-    return SOURCES.get(bench, MIXED)
+    if row["config"] == "linear_stage":
+        return DRAWN
+    return SOURCES.get(row["figure"].split(".")[0], MIXED)
 
 
 def conditions(row):
+    if row["figure"].split(".")[0] in ("logic", "reset", "flow"):
+        return "one run, no analog corner"
     parts = []
     if "corners" in row:
         parts.append(", ".join(row["corners"]) + " only")

@@ -102,32 +102,40 @@ no layout.
 
 | Row | Limit | tt | Worst (corner) | Bench | State |
 | --- | --- | --- | --- | --- | --- |
-| RMS tracking error, 1 MHz sine | at most 30 mV | 20.1 mV | 24.3 mV (ff_hot) | sine | met |
-| Best-fit delay, 1 MHz sine | under 25 ns | 2.2 ns | 3.1 ns (ss_cold) | sine | met |
-| Efficiency, 1 MHz sine | at least 55 % | 64.6 % | 59.3 % (ff_hot) | sine | met |
-| DC current after trim, worst of out 0.4, 0.9 and 1.4 V | at most 0.5 mA | 0.38 mA (seed 7) | 0.48 mA (ss_cold, seed 8) | trim | met on 50 runs |
-| DC current at mid-scale code, worst of the three levels | printed | 1.65 mA (seed 1) | 0.16 to 2.44 mA over the 50 runs | trim | printed |
+| RMS tracking error, 1 MHz sine | at most 30 mV | 19.6 mV | 23.1 mV (ff_hot) | sine | met |
+| Best-fit delay, 1 MHz sine | under 25 ns | 2.1 ns | 3.2 ns (ss_cold) | sine | met |
+| Efficiency, 1 MHz sine | at least 55 % | 63.7 % | 59.2 % (ff_hot) | sine | met |
+| DC current after trim, worst of out 0.4, 0.9 and 1.4 V | at most 0.5 mA | 0.37 mA (seed 7) | 0.37 mA (tt, seed 7) | trim | met on 50 runs |
+| DC current at mid-scale code, worst of the three levels | printed | 1.65 mA (seed 1) | 0.22 to 2.40 mA over the 50 runs | trim | printed |
 | Calibration time | at most 20 us | 16.0 us | 16.0 us | calibration | met |
-| Quiescent current | at most 4 mA at tt | 3.22 mA (1.9 uA before enable) | | idle | met |
+| Quiescent current | at most 4 mA at tt | 3.22 mA | | idle | met |
 | Bandwidth, 0.4 and 0.9 V out | at least 10 MHz (stretch 20) | 65.4 MHz | 41.1 MHz (ss_cold, 0.9 V) | bandwidth | met |
 | Phase margin, every crossing, 0.4, 0.9 and 1.4 V out | at least 50 deg | 66.7 deg | 61.9 deg (ff_cold, 0.4 V) | stability | met |
 | Bias settling after the ramp | at most 5 us | 0.18 us | 0.39 us (ss_cold) | startup | met |
+| RMS tracking error, OFDM-like envelope | at most 28 mV | 21.7 mV | 27.1 mV (ss_hot) | model | met |
+| Efficiency, OFDM-like envelope | stretch, at least 50 % | 53.1 % | 47.0 % (ff_hot) | model | stretch missed at ff_hot and printed |
+| Model against transistors, 1 MHz sine efficiency | at most 4 points | 0.55 points | 1.85 points (ff_hot) | model | met |
+| Failures of the logic bench | 0 | 0 of 2258 checks | | logic | met |
+| Unknown outputs after reset | 0 | 0 | | reset | met |
+| Routing, DRC and antenna violations | 0 | 0 | | flow | met |
+| Setup and hold slack with a 5 % derate, slow corner | at least 0 | 97.6 and 0.81 ns | | flow | met |
+| Setup and hold slack with a 5 % derate, fast corner | at least 0 | 99.1 and 0.23 ns | | flow | met |
 
-The figures are those of the whole CI run on a clean clone of this revision (`bash .ci/run`,
-17 minutes 7 seconds on 8 cores, of which `signoff run signoff/newtrak.toml` took about 14),
-which agree with the two whole runs before it to the last digit shown. The trim rows are the worst of 10
-fixed seeds a corner. On two of the 50 the search ends within one code of the range (ss_cold,
-seeds 1 and 8), because the comparator's untrimmed offset is about 10 mV sigma at sense (see
-its note in doc/failures.rst). The drawn linear stage's own
+The figures are those of the whole CI run on a clean clone of revision e990225 (`bash .ci/run`
+with an empty HOME), which ended SIGNOFF PASS for both configurations and exit 0. It took 50
+minutes 13 seconds on 8 cores, over the 30 minutes that CI aims at. Of that, `signoff run
+signoff/newtrak.toml` spent 28 minutes on the rows and 20 on the planted faults. The model bench
+repeats its block runs and the mid-scale sine on transistors at every corner, about 11
+processor-minutes a corner, and was started after the trim runs, and the feed-mirror fault
+repeats the whole bench at the five corners. The trim rows are the worst of 10 fixed seeds a corner. The drawn linear stage's own
 configuration, `signoff run signoff/linear_stage.toml`, gives DRC clean in KLayout's deck and
 Magic's, LVS matched, and bandwidth_extracted of 41.1 MHz at worst (ss_cold, 0.9 V out; limit
-10, stretch 20), SIGNOFF PASS.
+10, stretch 20), SIGNOFF PASS. doc/datasheet.rst is the IP's reference manual, with every row
+over the corners and its source, generated from that run by `make datasheet`.
 
-The rows not yet met and the parts not yet built (the model, the datasheet and the model's
-planted fault) are listed in signoff/pending with their
-reasons, with the block budgets that the design does not meet. `doc/failures.rst` keeps the
-design failures met so far, `doc/attempts.rst` the attempts on the phase margin, and
-`doc/design_review.rst` the reviews of the plan.
+The block budgets that the design does not meet stand in signoff/pending with their reasons.
+`doc/failures.rst` keeps the design failures met so far, `doc/attempts.rst` the attempts on the
+phase margin and on the OFDM tracking row, and `doc/design_review.rst` the reviews of the plan.
 
 ![1 MHz sine at tt](doc/figures/sine_tt.png)
 
@@ -139,9 +147,9 @@ Both plots come from the sine bench of that run (extracted linear stage), made b
 ### Calibration logic
 
 The logic bench, `python3 -m newtrak.logic_bench`, first runs the comparator's transistor bench
-(benches/comparator.sp) at tt and takes its trip point with cal high at out 0.9 V (0.154 mV at code
+(benches/comparator.sp) at tt and takes its trip point with cal high at out 0.9 V (0.206 mV at code
 16), its trim step and direction (1.572 mV a code, the trip point falling as the code rises), its
-window (59.9 mV) and its delays (1.89 and 2.13 ns). tests/rtl/tb_calibration.sv runs
+window (31.7 mV) and its delays (1.90 and 2.16 ns). tests/rtl/tb_calibration.sv runs
 rtl/calibration.sv in Icarus Verilog around a comparator model with those figures, its hysteresis
 acting only while cal is low, and compares trim, cal, sw_en and ready at every falling clock edge
 and after every fall of en with a model of the search written in the testbench. Its 91 cases
@@ -156,12 +164,51 @@ the RTL without the asynchronous clear gives 8. The planted fault tests/faults/c
 moves the comparator's first sampling flop to the rising edge, and the logic bench then reports 779
 failures.
 
+### Behavioural model
+
+newtrak/model.py models the whole modulator on any envelope and returns the output, the supply
+current and the linear stage's current. The `model` bench (`python3 -m newtrak.model_bench`)
+first runs the blocks at its corner through signoff's header and the cells' netlist, with the
+extracted linear stage: zout (the output impedance from 10 kHz to 1 GHz at out 0.4, 0.9 and
+1.4 V, and the sense gain at DC and at 16 MHz), bandwidth, slew, classab (a 16 MHz triangle of
+plus or minus 8 mA into out, for the class-AB supply law and a check of the impedance), noise,
+comparator, deadtime, idle, and sine_code, the sine deck on transistors from the mid-scale code
+without the calibration. The model then runs the same sine from the same code, and the
+OFDM-like envelope of newtrak/envelopes.py (5 MHz, 8 dB PAR, 80 us, fixed seed) with its own
+search for the trim code. The output noise (about 0.1 mV rms to 10 MHz) is an estimate from
+.noise of the linear stage, because ngspice has no periodic noise analysis and its devices are
+silent in transient, and enters the model as a seeded noise source. tests/test_model.py checks
+the model on cases with known answers and on missing or garbled parameters.
+
+| Corner | OFDM error (mV) | OFDM efficiency (%) | Sine error, model / transistors (mV) | Sine efficiency, model / transistors (%) | Switching on OFDM (MHz) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 21.7 | 53.1 | 19.8 / 19.3 | 62.6 / 63.1 | 33.7 |
+| ss_cold | 23.2 | 56.9 | 20.0 / 19.3 | 66.5 / 67.2 | 33.0 |
+| ss_hot | 27.1 | 55.7 | 23.2 / 21.4 | 65.6 / 66.7 | 31.5 |
+| ff_cold | 16.2 | 50.3 | 15.0 / 15.1 | 59.6 / 61.2 | 33.9 |
+| ff_hot | 24.3 | 47.0 | 22.6 / 22.8 | 56.8 / 58.7 | 32.1 |
+
+The table comes from the model bench of that CI run (model, parameters from the extracted
+linear stage and the schematic blocks; the sine columns compare it with the transistors at
+mid-scale code over the same two cycles). The OFDM figure moves by less than 0.02 mV between the
+record's second half and the whole 80 us. The efficiency on the OFDM-like envelope is a stretch
+goal and is missed at ff_hot, where the output stage's quiescent current is highest.
+doc/figures/ofdm_tt.png shows the model's output against 2 x env, and
+doc/figures/efficiency_tt.png the model's efficiency at constant output.
+
+The planted fault tests/faults/feed_mirror.patch draws the bias's feed mirror for the linear
+amplifier as one copy of its reference instead of four, so ib_la and the amplifier's currents are
+a quarter of their size. The model's OFDM error then rises to 25.3 to 34.4 mV and the row fails
+at four corners (the faults of the same CI run).
+
 ### Block figures
 
 The block benches run at the five corners and at six crossed corners that the supply and
 temperature ranges allow (ss at -40 C with the resistors and capacitors low, ff at 85 C and
 1.62 V, sf and fs at both temperature ends at 1.62 V), on the schematics, by `make corners`.
-No row is locked on them.
+No row is locked on them. The comparator's table was made again with the 32 mV window, and
+the others are unchanged by it. The deadtime deck's largest step was raised from 40 to 100 ps
+after its table was made, which moves the dead times and delays at tt by about 20 ps.
 
 <!-- corners:begin -->
 Generated by `make corners` (scripts/corners.py) from `signoff sim corners/blocks.toml` on the schematics, every run at its corner with no mismatch. A run that gave no figure is listed with the first error in its log.
@@ -311,8 +358,10 @@ sampled on the falling edge.
     make extract   # Magic's extraction of it with the parallel fingers merged, for the simulations
     make corners   # block benches at the five and the six crossed corners, into the table above
     make flow      # the calibration logic through the OpenROAD flow, into build/flow
+    make datasheet # doc/datasheet.rst's tables and curves from the last signoff run of both configurations
     make test      # logic library, kit netlists, layout, pytest, then signoff run on every configuration
 
+`make datasheet RUN="..."` names the run in the tables and the curves.
 `make sim CORNER=ss_hot` runs another corner. Single benches run with
 `signoff sim signoff/newtrak.toml BENCH --corner tt`. The zout bench reads device currents by
 name and needs `--schematic`. `make layout-png` renders doc/figures/linear_stage_layout.png
