@@ -79,7 +79,7 @@ configuration that lists it with the four cells of ``signoff/newtrak.toml``.
      - ``model`` at the five corners.
    * - 1a
      - No change to the design. The model takes the impedance as the ``zout`` bench measures it
-       from 10 kHz to 1 GHz, carries the linear stage's own current through it in parallel with
+       from 1 MHz to 1 GHz, carries the linear stage's own current through it in parallel with
        the PA's 50 ohm, and its 16 MHz triangle test agrees with the transistors' within 11 %.
      - 30.7 mV at ss_hot, with the sine's error 11 % above the transistors' (26.5 against
        23.9 mV).

@@ -431,16 +431,21 @@ enters the model as a seeded noise source band-limited to 10 MHz.
      - 19.3
      - 22.8
      - mV
-   * - L_eq fitted from 8 to 64 MHz, out 0.9 V
-     - 
-     - not printed
-     - 
+   * - Closed-loop output inductance at 16 MHz, out 0.9 V (zout)
+     - 38.9
+     - 67.7
+     - 107
      - nH
-   * - R_p across L_eq, out 0.9 V
-     - 
-     - not printed
-     - 
-     - ohm
+   * - Ripple of a 16 MHz, 8 mA triangle at out 0.9 V (model)
+     - 18.5
+     - 30.9
+     - 46
+     - mV
+   * - Ripple of a 16 MHz, 8 mA triangle at out 0.9 V (transistors)
+     - 18.9
+     - 32.5
+     - 51.2
+     - mV
    * - I_ab of the class-AB supply law
      - 0.0955
      - 0.401
@@ -485,9 +490,9 @@ Behavioural model
 
 The model runs on any envelope and returns the output, the supply current and the linear
 stage's current. The linear amplifier is a gain-of-2 stage with one closed-loop pole at the
-measured bandwidth, the measured slew rates, and a closed-loop output impedance of L_eq in
-parallel with R_p, fitted from 8 to 64 MHz to the zout bench's sweep, through which the
-inductor's current moves the output. The current sense has its DC gain for the mean current and
+measured bandwidth and the measured slew rates. Its own output current moves the output
+through the closed-loop output impedance that the zout bench measures from 1 MHz to 1 GHz at
+out 0.4, 0.9 and 1.4 V, in parallel with the PA's resistance. The current sense has its DC gain for the mean current and
 its 16 MHz gain for the window. The comparator has the measured window, centre at mid-scale code,
 trim step and delays, and the model runs the logic's search on it. The power stage has its
 delays, dead times (with the body diode conducting), switch resistances and drive energy a cycle.

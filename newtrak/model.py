@@ -5,8 +5,9 @@ and its output current i moves out through the closed-loop output impedance Z(f)
 bench measures, in parallel with the PA's resistance, out = va - (Z || R_pa) * i.
 Its PMOS draws (i + sqrt(i^2 + 4 I_ab^2)) / 2 - I_ab above the quiescent current when the
 stage delivers i, a class-AB law fitted to a triangle of output current.
-The comparator sees v(sense) - v(sref) = sense_offset + sense_gain * i_lin, trips at its
-centre plus or minus half its window (no window while cal is high) and acts after its
+The comparator sees v(sense) - v(sref) = sense_offset + sense_gain * i_lin, with the DC gain
+for the window's centre and the 16 MHz gain for the window that the ripple crosses, trips at
+its centre plus or minus half its window (no window while cal is high) and acts after its
 delay. The power stage adds its own delay, dead times with the body diode conducting,
 switch resistances and a drive energy for every cycle. The inductor is 2.2 uH with its
 6.9 ohm, and the PA is 50 ohm with 24 pF.
@@ -120,6 +121,7 @@ class Parameters:
         missing = required - set(values)
         if missing:
             raise ParameterError("missing parameters: " + ", ".join(sorted(missing)))
+
         def freeze(value):
             return tuple(freeze(item) for item in value) if isinstance(value, list) else value
 

@@ -7,7 +7,6 @@ import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -145,7 +144,7 @@ def model_ofdm(params, seed):
 
 
 def main():
-    header, netlist, folder = blocks.environment()
+    folder = blocks.environment()[2]
     vdd = float(os.environ["SIGNOFF_VDD"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 

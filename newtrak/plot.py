@@ -5,7 +5,6 @@
     python3 -m newtrak.plot ofdm MODEL_RUN_DIR OUT.png "source note"
     python3 -m newtrak.plot efficiency MODEL_RUN_DIR OUT.png "source note"
 """
-import json
 import sys
 from pathlib import Path
 

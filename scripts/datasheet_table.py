@@ -36,8 +36,10 @@ MODEL_FIGURES = [
     ("sine_model_rms_mv", "RMS tracking error, 1 MHz sine at mid-scale code (model)", "mV"),
     ("sine_transistor_rms_mv",
      "RMS tracking error, 1 MHz sine at mid-scale code (transistors)", "mV"),
-    ("l_eq_fit_nh_out0p9", "L_eq fitted from 8 to 64 MHz, out 0.9 V", "nH"),
-    ("r_parallel_fit_ohm_out0p9", "R_p across L_eq, out 0.9 V", "ohm"),
+    ("l_eq_16mhz_nh_out0p9", "Closed-loop output inductance at 16 MHz, out 0.9 V (zout)", "nH"),
+    ("triangle_ripple_model_mv", "Ripple of a 16 MHz, 8 mA triangle at out 0.9 V (model)", "mV"),
+    ("triangle_ripple_transistor_mv",
+     "Ripple of a 16 MHz, 8 mA triangle at out 0.9 V (transistors)", "mV"),
     ("classab_iq_ma", "I_ab of the class-AB supply law", "mA"),
 ]
 

@@ -169,7 +169,7 @@ failures.
 newtrak/model.py models the whole modulator on any envelope and returns the output, the supply
 current and the linear stage's current. The `model` bench (`python3 -m newtrak.model_bench`)
 first runs the blocks at its corner through signoff's header and the cells' netlist, with the
-extracted linear stage: zout (the output impedance from 10 kHz to 1 GHz at out 0.4, 0.9 and
+extracted linear stage: zout (the output impedance from 1 MHz to 1 GHz at out 0.4, 0.9 and
 1.4 V, and the sense gain at DC and at 16 MHz), bandwidth, slew, classab (a 16 MHz triangle of
 plus or minus 8 mA into out, for the class-AB supply law and a check of the impedance), noise,
 comparator, deadtime, idle, and sine_code, the sine deck on transistors from the mid-scale code
