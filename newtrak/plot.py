@@ -6,6 +6,7 @@
     python3 -m newtrak.plot efficiency MODEL_RUN_DIR OUT.png "source note"
 """
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -33,15 +34,13 @@ def sine(folder, target, note):
     axis.set_title(f"1 MHz sine: {figures['rms_error_mv']:.1f} mV rms after "
                    f"{figures['delay_ns']:.1f} ns, {figures['efficiency_pct']:.1f} % efficient",
                    fontsize=9)
-    figure.text(0.01, 0.01, note, fontsize=7, color="0.4")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
+    _finish(figure, target, note)
 
 
 def _finish(figure, target, note):
-    figure.text(0.01, 0.01, note, fontsize=7, color="0.4")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    # two lines of source note fit under the axes; a longer one would run off the page
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(note, 130)[:2]), fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
 

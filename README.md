@@ -159,13 +159,13 @@ and after every fall of en with a model of the search written in the testbench. 
 approach each of the 32 trip points from 0.05 mV on either side, raise en at four clock phases, drop
 en after each of the 15 edges before ready, toggle buck_en before and after ready, hold the
 comparator high and low, and sweep the input through the window after ready while the code must
-hold. `signoff sim signoff/newtrak.toml logic` gives failures = 0 over 2258 checks. The reset test,
+hold. The logic bench of the CI run of e990225 gives failures = 0 over 2258 checks. The reset test,
 `python3 -m newtrak.reset_test` (tests/rtl/tb_reset.sv), starts the logic with every signal unknown,
 holds en low with the clock running and with it stopped, and counts the output bits still x or z
-after 3.5 us. `signoff sim signoff/newtrak.toml reset` gives unknown_outputs = 0, where a copy of
+after 3.5 us. The CI run of e990225 gives unknown_outputs = 0, where a hand run of the test on a copy of
 the RTL without the asynchronous clear gives 8. The planted fault tests/faults/cmp_sample_edge.patch
 moves the comparator's first sampling flop to the rising edge, and the logic bench then reports 779
-failures.
+failures (the faults of the same CI run).
 
 ### Behavioural model
 
@@ -350,7 +350,7 @@ times the routed block on its extracted parasitics with each corner's Liberty al
 bench of signoff/newtrak.toml runs the script and reads its reports with scripts/flow_figures.py.
 `signoff sim signoff/newtrak.toml flow` gave no routing, antenna or KLayout violation, a setup
 slack of 97.58 ns at the slow corner and 99.07 ns at the fast one, and a hold slack of 0.81 and
-0.23 ns, in 2 minutes 34 seconds on two cores. The setup figures are those of trim, which must
+0.23 ns, in 2 minutes 34 seconds on two cores, and the CI run of e990225 gave the same figures. The setup figures are those of trim, which must
 settle within the first 100 ns of the period so that the comparator has settled when cmp is
 sampled on the falling edge.
 
