@@ -130,7 +130,8 @@ processor-minutes a corner, and was started after the trim runs, and the feed-mi
 repeats the whole bench at the five corners. The rows alone need about 220 processor-minutes
 (the 50 trim runs about 100, the five sines about 45, the model benches about 55), so they take
 about 28 minutes on 8 cores in any order. After that run only documents, the datasheet's
-generator and figure script, two docstrings and two unused imports changed. The trim rows are the worst of 10 fixed seeds a corner. The drawn linear stage's own
+generator and figure script, two docstrings and two unused imports changed. The trim rows are
+the worst of 10 fixed seeds a corner. The drawn linear stage's own
 configuration, `signoff run signoff/linear_stage.toml`, gives DRC clean in KLayout's deck and
 Magic's, LVS matched, and bandwidth_extracted of 41.1 MHz at worst (ss_cold, 0.9 V out; limit
 10, stretch 20), SIGNOFF PASS. doc/datasheet.rst is the IP's reference manual, with every row
