@@ -30,23 +30,56 @@ let stop = (ramp_end_us + 10) * 1e-6
 tran 2n $&stop 0 20n
 let ramp_end_us = v(ramp_end)[0]
 let last = length(time) - 1
-let current = i(vm_la)
-let final = current[last]
-* a bias that never started reads as not settled within the record
-if final < 2e-6
-  let settle_us = 10
-else
-  let band = abs(current - final) / final
-  meas tran left_band when band=0.01 cross=last
-  let settle_us = left_band * 1e6 - ramp_end_us
-  if settle_us < 0
-    let settle_us = 0
+let record_us = time[last] * 1e6 - ramp_end_us
+
+* each output settles into 1 % of its final value, which must lie inside its bounds;
+* one out of bounds or never started reads as not settled within the record
+let settle_us = 0
+let bounded = 1
+foreach output la hold comp drv
+  let current = i(vm_$output)
+  let final = current[last]
+  let final_ua = final * 1e6
+  echo "i_ua_$output = $&final_ua"
+  if final > 1e-6
+    let band = abs(current - final) / final
+    meas tran left_band when band=0.01 cross=last
+    let output_us = left_band * 1e6 - ramp_end_us
+    if output_us < 0
+      let output_us = 0
+    end
+  else
+    let output_us = record_us
+  end
+  echo "settle_us_$output = $&output_us"
+  if output_us > settle_us
+    let settle_us = output_us
   end
 end
-let i_la_ua = final * 1e6
-let i_drv_ua = i(vm_drv)[last] * 1e6
+
+* bounds: the corners' spread of each output with about 30 % margin either way
+let low_la = 5
+let high_la = 20
+let low_hold = 6
+let high_hold = 18
+let low_comp = 6
+let high_comp = 16
+let low_drv = 6
+let high_drv = 16
+foreach output la hold comp drv
+  let final_ua = i(vm_$output)[last] * 1e6
+  if final_ua < low_$output
+    let bounded = 0
+    echo "startup: $output below its bound"
+  end
+  if final_ua > high_$output
+    let bounded = 0
+    echo "startup: $output above its bound"
+  end
+end
+if bounded = 0
+  let settle_us = record_us
+end
 echo "settle_us = $&settle_us"
-echo "i_la_ua = $&i_la_ua"
-echo "i_drv_ua = $&i_drv_ua"
 .endc
 .end
