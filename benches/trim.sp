@@ -8,8 +8,11 @@ newtrak trim: the search at 0.45 V, then the window's centre at out 0.4, 0.9 and
 
 .param untrimmed=0
 
+* the mid-scale pass skips the search, so its levels start once the bias and the hold have settled
+.param t0={untrimmed ? 5u : 18u}
+
 * envelope: 0.45 V through the search, then the three levels, 2 us each
-venv envsrc 0 pwl(0 0.45 18u 0.45 18.2u 0.2 20u 0.2 20.2u 0.45 22u 0.45 22.2u 0.7)
+venv envsrc 0 pwl(0 0.45 {t0} 0.45 {t0+0.2u} 0.2 {t0+2u} 0.2 {t0+2.2u} 0.45 {t0+4u} 0.45 {t0+4.2u} 0.7)
 renv envsrc env 50
 cenv env 0 0.2p
 
@@ -21,7 +24,7 @@ vstage outl out 0
 xcomparator vdd 0 sense sref trim0 trim1 trim2 trim3 trim4 cal ib_comp cmp comparator
 xpower vdd 0 cmp sw_en ib_drv lx out power_stage
 xbias vdd 0 en ib_la ib_hold ib_comp ib_drv bias
-xlogic vdd 0 clk en cmp buck_en code0 code1 code2 code3 code4 cal sw_en ready calibration_logic
+xlogic vdd 0 clk en cmp buck_en code0 code1 code2 code3 code4 cal_logic sw_en ready calibration_logic
 
 * wire loads of the top cell
 cwire_out out 0 150f
@@ -45,6 +48,11 @@ rmid2 low trim2 {untrimmed ? 1 : 1g}
 rmid3 low trim3 {untrimmed ? 1 : 1g}
 rmid4 high trim4 {untrimmed ? 1 : 1g}
 
+* cal from the logic, or held low through a kit buffer for the mid-scale pass
+rcal_logic cal_logic cal {untrimmed ? 1g : 1}
+xbuf_cal low 0 0 vdd vdd cal_low sky130_fd_sc_hd__buf_2
+rcal_low cal_low cal {untrimmed ? 1 : 1g}
+
 * idle power stage with its inductor, and the PA
 linductor lx lxr 2.2u
 rinductor lxr out 6.9
@@ -54,9 +62,9 @@ cpa out 0 24p
 * at each level a source carries the PA's current, so the stage idles, then a triangle of
 * 100 mA/us, near the ripple's own slope, takes the stage to -8 mA (cmp low), +8 mA and -8 mA,
 * past both edges at mid-scale code too; the sink beyond Iq lasts under 0.15 us at a time
-iassist 0 out pwl(0 0 18u 0 18.2u 8m 19u 8m 19.08u 16m 19.24u 0 19.4u 16m 19.48u 8m
-+ 20u 8m 20.2u 18m 21u 18m 21.08u 26m 21.24u 10m 21.4u 26m 21.48u 18m
-+ 22u 18m 22.2u 28m 23u 28m 23.08u 36m 23.24u 20m 23.4u 36m 23.48u 28m 24u 28m)
+iassist 0 out pwl(0 0 {t0} 0 {t0+0.2u} 8m {t0+1u} 8m {t0+1.08u} 16m {t0+1.24u} 0 {t0+1.4u} 16m {t0+1.48u} 8m
++ {t0+2u} 8m {t0+2.2u} 18m {t0+3u} 18m {t0+3.08u} 26m {t0+3.24u} 10m {t0+3.4u} 26m {t0+3.48u} 18m
++ {t0+4u} 18m {t0+4.2u} 28m {t0+5u} 28m {t0+5.08u} 36m {t0+5.24u} 20m {t0+5.4u} 36m {t0+5.48u} 28m {t0+6u} 28m)
 
 .control
 set num_threads=1
@@ -72,14 +80,25 @@ let codev = (v(trim4)*16+v(trim3)*8+v(trim2)*4+v(trim1)*2+v(trim0))/v(ready)
 meas tran code find codev at=17.9u
 set code_text = "$&code"
 
+let start = 18e-6
+let w1a = start + 1.08e-6
+let w1b = start + 1.24e-6
+let w1c = start + 1.4e-6
+let w2a = start + 3.08e-6
+let w2b = start + 3.24e-6
+let w2c = start + 3.4e-6
+let w3a = start + 5.08e-6
+let w3b = start + 5.24e-6
+let w3c = start + 5.4e-6
+
 * window edges at each level: cmp rises as the sourced current grows, falls as it drops;
 * each edge is taken at its first crossing, because cmp may chatter as it trips
-meas tran up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=19.08u to=19.24u
-meas tran down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=19.24u to=19.4u
-meas tran up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=21.08u to=21.24u
-meas tran down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=21.24u to=21.4u
-meas tran up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=23.08u to=23.24u
-meas tran down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=23.24u to=23.4u
+meas tran up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=$&w1a to=$&w1b
+meas tran down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=$&w1b to=$&w1c
+meas tran up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=$&w2a to=$&w2b
+meas tran down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=$&w2b to=$&w2c
+meas tran up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=$&w3a to=$&w3b
+meas tran down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=$&w3b to=$&w3c
 let centre_0p4 = 500 * (up_0p4 + down_0p4)
 let centre_0p9 = 500 * (up_0p9 + down_0p9)
 let centre_1p4 = 500 * (up_1p4 + down_1p4)
@@ -108,7 +127,17 @@ echo "window_ma_out0p9 = $window_text"
 * value set here, and the untrimmed figure is then left unprinted
 alterparam untrimmed=1
 reset
-tran 1n 24u 0 5n uic
+tran 1n 11u 0 5n uic
+let start = 5e-6
+let w1a = start + 1.08e-6
+let w1b = start + 1.24e-6
+let w1c = start + 1.4e-6
+let w2a = start + 3.08e-6
+let w2b = start + 3.24e-6
+let w2c = start + 3.4e-6
+let w3a = start + 5.08e-6
+let w3b = start + 5.24e-6
+let w3c = start + 5.4e-6
 let missing = 1000
 let mid_up_0p4 = missing
 let mid_down_0p4 = missing
@@ -116,12 +145,12 @@ let mid_up_0p9 = missing
 let mid_down_0p9 = missing
 let mid_up_1p4 = missing
 let mid_down_1p4 = missing
-meas tran mid_up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=19.08u to=19.24u
-meas tran mid_down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=19.24u to=19.4u
-meas tran mid_up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=21.08u to=21.24u
-meas tran mid_down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=21.24u to=21.4u
-meas tran mid_up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=23.08u to=23.24u
-meas tran mid_down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=23.24u to=23.4u
+meas tran mid_up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=$&w1a to=$&w1b
+meas tran mid_down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=$&w1b to=$&w1c
+meas tran mid_up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=$&w2a to=$&w2b
+meas tran mid_down_0p9 find i(vstage) when v(cmp)=0.9 fall=1 from=$&w2b to=$&w2c
+meas tran mid_up_1p4 find i(vstage) when v(cmp)=0.9 rise=1 from=$&w3a to=$&w3b
+meas tran mid_down_1p4 find i(vstage) when v(cmp)=0.9 fall=1 from=$&w3b to=$&w3c
 let found = (mid_up_0p4 lt missing) and (mid_down_0p4 lt missing) and (mid_up_0p9 lt missing)
 let found = found and (mid_down_0p9 lt missing) and (mid_up_1p4 lt missing) and (mid_down_1p4 lt missing)
 if found
