@@ -1,14 +1,25 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= python3
+CORES ?= $(shell nproc)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build logic kit layout extract layout-png sim corners flow datasheet pytest signoff test clean
+.PHONY: all build venv logic kit layout extract layout-png sim corners flow datasheet pytest signoff test clean
 
 all: build
 
-build: logic kit
+build: venv logic kit
+
+# the benches' post scripts and the model run on these packages
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 logic: build/logic/wrapper.so
 
@@ -19,7 +30,7 @@ build/logic/wrapper.so: rtl/wrapper.v rtl/calibration.sv
 
 kit: build/kit/stdcells.spice
 
-build/kit/stdcells.spice: scripts/kit_cells.py
+build/kit/stdcells.spice: scripts/kit_cells.py | $(PYTHON)
 	$(PYTHON) scripts/kit_cells.py $@
 
 layout: build/layout/linear_stage.gds
@@ -31,7 +42,7 @@ build/layout/linear_stage.gds: layout/linear_stage.tcl
 # magic's extraction with the parallel fingers merged, which the whole-circuit transients need
 extract: build/extracted/linear_stage.reduced.spice
 
-build/extracted/linear_stage.reduced.spice: build/layout/linear_stage.gds scripts/reduce_extracted.py
+build/extracted/linear_stage.reduced.spice: build/layout/linear_stage.gds scripts/reduce_extracted.py | $(PYTHON)
 	signoff extract -D extracted= signoff/linear_stage.toml linear_stage
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/linear_stage.spice $@
 
@@ -52,7 +63,7 @@ flow:
 # tables and curves of doc/datasheet.rst from the last signoff run of both configurations
 RUN ?= the last signoff run
 MODEL_TT := build/signoff/newtrak/spec/model/tt
-datasheet:
+datasheet: venv
 	$(PYTHON) scripts/datasheet_table.py "$(RUN)"
 	$(PYTHON) -m newtrak.plot response build/signoff/linear_stage/spec/bandwidth \
 		doc/figures/response.png "extracted linear stage; bandwidth bench of $(RUN)"
@@ -63,11 +74,31 @@ datasheet:
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, newtrak on all cores but two and each other one on one
+# of those two, so that its fault phase does not leave the machine idle
 signoff: build layout extract
-	@set -e; for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config; \
-	done
+	@mkdir -p build/signoff
+	@others=$$(( $(words $(CONFIGS)) - 1 )); \
+	spare=$$(( $(CORES) > 4 ? 2 : 1 )); \
+	pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		if [ $$name = newtrak ]; then jobs=$$(( $(CORES) - spare > 1 ? $(CORES) - spare : 1 )); \
+		else jobs=$$(( spare / others > 1 ? spare / others : 1 )); fi; \
+		echo "signoff run -j $$jobs $$config"; \
+		( /usr/bin/time -f "$$name: %e s, %U s user, %S s system" signoff run -j $$jobs $$config \
+			> build/signoff/$$name.log 2>&1 ) 2> build/signoff/$$name.time & \
+		pids="$$pids $$!:$$name"; \
+	done; \
+	failed=""; \
+	for entry in $$pids; do \
+		wait $${entry%%:*} || failed="$$failed $${entry#*:}"; \
+	done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/signoff/$$name.log; cat build/signoff/$$name.time; \
+	done; \
+	[ -z "$$failed" ] || { echo "signoff failed:$$failed"; exit 1; }
 
 test: build pytest signoff
 
