@@ -86,8 +86,8 @@ signoff: build layout extract
 		if [ $$name = newtrak ]; then jobs=$$(( $(CORES) - spare > 1 ? $(CORES) - spare : 1 )); \
 		else jobs=$$(( spare / others > 1 ? spare / others : 1 )); fi; \
 		echo "signoff run -j $$jobs $$config"; \
-		( /usr/bin/time -f "$$name: %e s, %U s user, %S s system" signoff run -j $$jobs $$config \
-			> build/signoff/$$name.log 2>&1 ) 2> build/signoff/$$name.time & \
+		/usr/bin/time -o build/signoff/$$name.time -f "$$name: %e s, %U s user, %S s system" \
+			signoff run -j $$jobs $$config > build/signoff/$$name.log 2>&1 & \
 		pids="$$pids $$!:$$name"; \
 	done; \
 	failed=""; \
