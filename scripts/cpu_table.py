@@ -24,12 +24,13 @@ class TableError(RuntimeError):
 
 def span(folder):
     """Start and end of the run whose files are in folder, from their modification times."""
-    log = folder / "run.log"
-    start = next((folder / name for name in ("run.log.cmd", "run.sp")
-                  if (folder / name).is_file()), None)
-    if start is None or not log.is_file():
-        return None
-    return start.stat().st_mtime, log.stat().st_mtime
+    for log_name in ("run.log", "command.log"):
+        log = folder / log_name
+        start = next((folder / name for name in (log_name + ".cmd", "run.sp")
+                      if (folder / name).is_file()), None)
+        if start is not None and log.is_file():
+            return start.stat().st_mtime, log.stat().st_mtime
+    return None
 
 
 def run_seconds(folder):
@@ -53,11 +54,12 @@ def bench_rows(config):
         if not base.is_dir():
             continue
         for bench in sorted(p for p in base.iterdir() if p.is_dir()):
-            runs = [p for p in bench.rglob("run.log") if span(p.parent) is not None
-                    and span(p.parent.parent) is None]
+            runs = sorted({p.parent for name in ("run.log", "command.log")
+                           for p in bench.rglob(name)
+                           if span(p.parent) is not None and span(p.parent.parent) is None})
             if not runs:
                 continue
-            seconds = [run_seconds(log.parent) for log in runs]
+            seconds = [run_seconds(folder) for folder in runs]
             rows.append((phase, bench.name, len(runs), sum(seconds) / 60, max(seconds) / 60))
     return rows
 
