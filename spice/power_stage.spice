@@ -3,11 +3,11 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nfn} ad={0.29*wn/nfn
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nfp} ad={0.29*wp/nfp*(nfp/2+1)} as={0.29*wp/nfp*(nfp/2+1)} pd={2*(wp/nfp+0.29)*(nfp/2+1)} ps={2*(wp/nfp+0.29)*(nfp/2+1)}
 .ends
 
-.subckt power_stage_nand3 a b c y vdd vss wn=1.2 wp=0.84
+.subckt power_stage_nand3 a b c y vdd vss wn=1.2 wp=0.84 wpa=0.84
 xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wpa} l=0.15 ad={0.29*wpa} as={0.29*wpa} pd={2*wpa+0.58} ps={2*wpa+0.58}
 xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
@@ -15,7 +15,7 @@ xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 .subckt power_stage vdd vss cmp sw_en ib_drv lx out
 
 * inputs
-xicmp cmp cmpb vdd vss power_stage_inv wn=0.42 wp=0.84
+xicmp cmp cmpb vdd vss power_stage_inv wn=2 wp=1.5
 xien1 sw_en enb vdd vss power_stage_inv wn=0.42 wp=0.84
 xien2 enb en vdd vss power_stage_inv wn=0.42 wp=0.84
 
@@ -26,36 +26,40 @@ xnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 
 * high-side off sense and delay
 * the sense inverter is skewed to trip high, near where the pmos switch stops conducting
+* both delays charge a mos gate and end at a threshold-referenced trip, so they shrink where thresholds are high and the supply low, against the logic
 xshs hg hgb vdd vss power_stage_inv wn=0.42 wp=3
 xdhs1 ua ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ starve, 10 uA
 xdhs2 u1 hgb ua vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdhs3 u1 hgb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xchs u1 vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 12 fF, sets the dead time with the 10 uA starve current
-xbhs1 u1 u1b vdd vss power_stage_inv wn=0.42 wp=0.84
+xchs vdd u1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.9 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ about 11 fF with the 10 uA starve current, gone once u1 nears vdd - vtp
+xbhs1 u1b u1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak against the lvt pmos, trips high
+xbhs3 u1b u1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbhs2 u1b hs_off vdd vss power_stage_inv wn=0.42 wp=0.84
 
 * low-side off sense and delay
 * the sense inverter is skewed to trip low, near the nmos switch threshold
-xsls lg lgb vdd vss power_stage_inv wn=2 wp=0.42
+xsls1 lgb lg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsls2 lgb lg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ lvt, a standard pmos barely conducts here at ss_cold
 xdls1 u2 lgb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdls2 u2 lgb ub vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdls3 ub nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 10 uA
-xcls u2 vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ smaller, this edge has more logic delay
-xbls1 u2 ls_off vdd vss power_stage_inv wn=0.42 wp=0.84
+xcls vss u2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 6 fF, smaller, this edge has more logic delay
+xbls1 ls_off u2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near vtn
+xbls2 ls_off u2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * high-side driver
 xnhs cmp en ls_off hsn vdd vss power_stage_nand3 wn=1.2 wp=0.84
-xhd1 hsn hd1 vdd vss power_stage_inv wn=2 wp=4
-xhd2 hd1 hd2 vdd vss power_stage_inv wn=10 wp=20 nfn=2 nfp=4
-xhd3 hd2 hd3 vdd vss power_stage_inv wn=50 wp=100 nfn=10 nfp=20
-xhd4 hd3 hg vdd vss power_stage_inv wn=250 wp=500 nfn=50 nfp=100 $ taper 5 into the 5.6 pF switch gate
+xhd1 hsn hd1 vdd vss power_stage_inv wn=1.5 wp=5
+xhd2 hd1 hd2 vdd vss power_stage_inv wn=14 wp=15 nfn=2 nfp=3
+xhd3 hd2 hd3 vdd vss power_stage_inv wn=35 wp=110 nfn=7 nfp=22
+xhd4 hd3 hg vdd vss power_stage_inv wn=300 wp=350 nfn=60 nfp=70 $ taper 5 into the 5.6 pF switch gate, skewed for a fast turn-on
 cwhg hg vss 150f $ estimated wire load
 
 * low-side driver
-xnls cmpb en hs_off lsn vdd vss power_stage_nand3 wn=1.2 wp=0.84
-xld1 lsn ld1 vdd vss power_stage_inv wn=3 wp=6
-xld2 ld1 ld2 vdd vss power_stage_inv wn=15 wp=30 nfn=3 nfp=6
-xld3 ld2 lg vdd vss power_stage_inv wn=75 wp=150 nfn=15 nfp=30 $ taper 5 into the 2.2 pF switch gate
+xnls cmpb en hs_off lsn vdd vss power_stage_nand3 wn=1.2 wp=0.84 wpa=5 $ wide pmos on cmpb for a fast low-side turn-off
+xld1 lsn ld1 vdd vss power_stage_inv wn=4 wp=4
+xld2 ld1 ld2 vdd vss power_stage_inv wn=10 wp=35 nfn=2 nfp=7
+xld3 ld2 lg vdd vss power_stage_inv wn=100 wp=110 nfn=20 nfp=22 $ taper 5 into the 2.2 pF switch gate, skewed for a fast turn-off
 cwlg lg vss 100f $ estimated wire load
 
 * switches
