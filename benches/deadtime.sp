@@ -122,6 +122,17 @@ let dead_hs_to_ls_ns = (t_lg_on - t_hg_off) * 1e9
 let dead_ls_to_hs_ns = (t_hg_on - t_lg_off) * 1e9
 echo "dead_hs_to_ls_ns = $&dead_hs_to_ls_ns"
 echo "dead_ls_to_hs_ns = $&dead_ls_to_hs_ns"
+
+* body diode drop
+* taken as the mean depth of lx below vss over the middle half of the low-to-high dead time, clear of both switching edges, with the inductor's current at that time
+let t_diode_start = t_lg_off + 0.25 * (t_hg_on - t_lg_off)
+let t_diode_end = t_lg_off + 0.75 * (t_hg_on - t_lg_off)
+meas tran lx_diode avg v(lx) from=$&t_diode_start to=$&t_diode_end
+meas tran il_diode avg i(lbuck) from=$&t_diode_start to=$&t_diode_end
+let diode_drop_v = -lx_diode
+let diode_current_ma = il_diode * 1e3
+echo "diode_drop_v = $&diode_drop_v"
+echo "diode_current_ma = $&diode_current_ma"
 meas tran t_cmp_fall when v(cmp)=vhalf fall=1 from=$&tc
 meas tran t_lx_fall when v(lx)=vhalf fall=1 from=$&tc
 meas tran t_cmp_rise when v(cmp)=vhalf rise=1 from=$&tc2
