@@ -58,10 +58,10 @@ xl3 ca ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.74 as=1.74 pd=
 xl4 o1 ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * second stage
-xq o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xl4
-xq3 d2 ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica at ca, so o2 trips where o1 equals ca
-xd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xq2 o2 d2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2.1 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ shortest lvt, a small gate on o1 for the current it gives o2
+xq3 d2 ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2.1 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ replica at ca, so o2 trips where o1 equals ca
+xd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1.5 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xq2 o2 d2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1.54 nf=1 ad=0.45 as=0.45 pd=3.66 ps=3.66 $ 3 % over xd2, for the short xq's higher current at o2's trip; the centre moves about 0.25 mV per %
 
 * output buffer
 xi1p x1 o2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
