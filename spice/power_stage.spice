@@ -48,7 +48,7 @@ xbls1 ls_off u2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xbls2 ls_off u2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * high-side driver
-xnhs cmp en ls_off hsn vdd vss power_stage_nand3 wn=1.2 wp=0.84
+xnhs cmp en ls_off hsn vdd vss power_stage_nand3 wn=1.2 wp=0.84 wpa=0.42 $ narrow pmos on cmp holds the falling edge within 1 ns of the rising one at ss_cold
 xhd1 hsn hd1 vdd vss power_stage_inv wn=1.5 wp=5
 xhd2 hd1 hd2 vdd vss power_stage_inv wn=14 wp=15 nfn=2 nfp=3
 xhd3 hd2 hd3 vdd vss power_stage_inv wn=35 wp=110 nfn=7 nfp=22
