@@ -15,7 +15,7 @@ xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 .subckt power_stage vdd vss cmp sw_en ib_drv lx out
 
 * inputs
-xicmp cmp cmpb vdd vss power_stage_inv wn=2 wp=1.5
+xicmp cmp cmpb vdd vss power_stage_inv wn=2 wp=1.5 $ strong nmos, cmpb falls fast and starts the low-side turn-off
 xien1 sw_en enb vdd vss power_stage_inv wn=0.42 wp=0.84
 xien2 enb en vdd vss power_stage_inv wn=0.42 wp=0.84
 
