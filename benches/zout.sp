@@ -17,37 +17,66 @@ iprobe 0 out dc 0 ac 1
 
 .control
 set num_threads=1
+let vdd_level = 0
+let sense_idle = vector(3) * 0
+let sense_source = vector(3) * 0
+let out_idle = vector(3) * 0
+let out_source = vector(3) * 0
+let sense_cal = 0
+let out_cal = 0
+let iq_p = vector(3) * 0
+let iq_n = vector(3) * 0
+let z_16mhz = vector(3) * 0
+let gm2 = vector(3) * 0
+let sense_ac = vector(3) * 0
+
+* operating points
+* only points sourcing current are used: with 1 mA forced into out the op converged to a
+* false state (stage off, out near 2.3 V) that no transient reaches
 let step = 0
 foreach level 0p4 0p9 1p4
-  let level_env = 0.2 + 0.25 * step
-  alter venv dc = $&level_env
-  let step = step + 1
+  alter venv dc = 0.2 + 0.25 * step
+  alter iprobe dc = -2m
+  op
+  let sense_source[step] = v(sense) - v(sref)
+  let out_source[step] = v(out)
+  let error_mv = 1000 * abs(v(out) - 2 * v(env))
+  if error_mv > 10
+    echo "zout: out $&v(out) V with 2 mA sourced at out$level, $&error_mv mV off 2 env"
+    quit 1
+  end
 
-  * sense gain from 1 mA sourced and 1 mA sunk, well inside Iq
-  alter iprobe dc = -1m
-  op
-  let sense_diff = v(sense) - v(sref)
-  set sense_source = "$&sense_diff"
-  alter iprobe dc = 1m
-  op
-  let sense_diff = v(sense) - v(sref)
-  set sense_sink = "$&sense_diff"
   alter iprobe dc = 0
-  let sense_gain = ($sense_source - $sense_sink) / 2 * 1000
-  echo "sense_gain_mv_per_ma_out$level = $&sense_gain"
-
   op
-  set out_dc = "$&v(out)"
-  let sense_zero = (v(sense) - v(sref)) * 1000
-  echo "sense_offset_mv_out$level = $&sense_zero"
+  let sense_idle[step] = v(sense) - v(sref)
+  let out_idle[step] = v(out)
+  let vdd_level = v(vdd)
+  let error_mv = 1000 * abs(v(out) - 2 * v(env))
+  if error_mv > 10
+    echo "zout: out $&v(out) V idle at out$level, $&error_mv mV off 2 env"
+    quit 1
+  end
   * device names need signoff sim --schematic; the model bench sets no_device_names
   if $?no_device_names
   else
-    set gm_p = "$&@m.xlinear.xamp.xmpo.msky130_fd_pr__pfet_01v8[gm]"
-    set gm_n = "$&@m.xlinear.xamp.xmno.msky130_fd_pr__nfet_01v8[gm]"
-    set i_p = "$&@m.xlinear.xamp.xmpo.msky130_fd_pr__pfet_01v8[id]"
-    set i_n = "$&@m.xlinear.xamp.xmno.msky130_fd_pr__nfet_01v8[id]"
+    let iq_p[step] = 1e3 * abs(@m.xlinear.xamp.xmpo.msky130_fd_pr__pfet_01v8[id])
+    let iq_n[step] = 1e3 * @m.xlinear.xamp.xmno.msky130_fd_pr__nfet_01v8[id]
   end
+
+  * sense with the replicas dumped, as the search sees it
+  if step = 1
+    alter vcal dc = vdd_level
+    op
+    let sense_cal = v(sense) - v(sref)
+    let out_cal = v(out)
+    let error_mv = 1000 * abs(v(out) - 2 * v(env))
+    if error_mv > 10
+      echo "zout: out $&v(out) V with cal high at out$level, $&error_mv mV off 2 env"
+      quit 1
+    end
+    alter vcal dc = 0
+  end
+
   ac dec 20 1meg 1g
   let z_real = real(v(out))
   let z_imag = imag(v(out))
@@ -55,25 +84,47 @@ foreach level 0p4 0p9 1p4
   set wr_vecnames
   option numdgt=9
   wrdata zout_out$level z_real z_imag
+
+  * with 1 A injected, what the 24 pF does not take is returned by the output devices and
+  * their replicas, so gm2 = |1 - jwC v(out)| / |v(gp)|
   ac lin 1 16meg 16meg
-  let z = mag(v(out))
-  let l_eq = z / (2 * pi * 16e6) * 1e9
-  let sense_ac = mag(v(sense) - v(sref))
-  echo "sense_gain_16mhz_mv_per_ma_out$level = $&sense_ac"
-  echo "out_v_out$level = $out_dc"
+  let z_16mhz[step] = mag(v(out))
+  let returned = 1 - j(2 * pi * 16e6 * @cpa[capacitance]) * v(out)
+  let gm2[step] = 1e3 * mag(returned) / mag(v(xlinear.gp))
+  let sense_ac[step] = mag(v(sense) - v(sref))
+  let step = step + 1
+end
+
+* figures
+let step = 0
+foreach level 0p4 0p9 1p4
+  let gain = (sense_source[step] - sense_idle[step]) / 2 * 1000
+  let gain_ac = sense_ac[step]
+  let offset = 1000 * sense_idle[step]
+  let l_eq = z_16mhz[step] / (2 * pi * 16e6) * 1e9
+  let out_dc = out_idle[step]
+  let out_dc_source = out_source[step]
+  let gm2_level = gm2[step]
+  echo "sense_gain_mv_per_ma_out$level = $&gain"
+  echo "sense_gain_16mhz_mv_per_ma_out$level = $&gain_ac"
+  echo "sense_offset_mv_out$level = $&offset"
+  echo "out_v_out$level = $&out_dc"
+  echo "out_v_source_out$level = $&out_dc_source"
   echo "l_eq_nh_out$level = $&l_eq"
+  echo "gm2_ms_out$level = $&gm2_level"
   if $?no_device_names
   else
-    * the nmos takes part only through the coupling capacitor
-    let coupling = mag(v(xlinear.gn) / v(xlinear.gp))
-    let gm2 = ($gm_p + $gm_n * coupling) * 1e3
-    let iq_p = 1e3 * abs($i_p)
-    let iq_n = 1e3 * $i_n
-    echo "gm2_ms_out$level = $&gm2"
-    echo "coupling_out$level = $&coupling"
-    echo "iq_p_ma_out$level = $&iq_p"
-    echo "iq_n_ma_out$level = $&iq_n"
+    let current_p = iq_p[step]
+    let current_n = iq_n[step]
+    echo "iq_p_ma_out$level = $&current_p"
+    echo "iq_n_ma_out$level = $&current_n"
   end
+  if step = 1
+    let offset_cal = 1000 * sense_cal
+    echo "sense_offset_cal_mv_out$level = $&offset_cal"
+    echo "out_v_cal_out$level = $&out_cal"
+  end
+  let step = step + 1
 end
 .endc
 .end
