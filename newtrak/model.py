@@ -1,14 +1,15 @@
 """Behavioural model of the modulator, with parameters from block simulations.
 
-The linear amplifier is a gain-of-2 stage with one closed-loop pole at f3db and slew limits,
-and its output current i moves out through the closed-loop output impedance Z(f) that the zout
-bench measures, in parallel with the PA's resistance, out = va - (Z || R_pa) * i.
+The linear amplifier follows its measured static transfer from env (nominally 2 env) through
+one closed-loop pole at f3db, both taken at the output level, with slew limits, and its output
+current i moves out through the closed-loop output impedance Z(f) that the zout bench
+measures, in parallel with the PA's resistance, out = va - (Z || R_pa) * i.
 Its PMOS draws (i + sqrt(i^2 + 4 I_ab^2)) / 2 - I_ab above the quiescent current when the
 stage delivers i, a class-AB law fitted to a triangle of output current.
 The comparator sees v(sense) - v(sref) = sense_offset + sense_gain * i_lin, with the DC gain
 for the window's centre and the 16 MHz gain for the window that the ripple crosses, trips at
 its centre plus or minus half its window (no window while cal is high) and acts after its
-delay. The power stage adds its own delay, dead times with the body diode conducting,
+delay. The search sees the sense output with the replicas dumped, as cal leaves it. The power stage adds its own delay, dead times with the body diode conducting,
 switch resistances and a drive energy for every cycle. The inductor is 2.2 uH with its
 6.9 ohm, and the PA is 50 ohm with 24 pF.
 """
@@ -22,6 +23,7 @@ import numpy as np
 LEVELS = (0.4, 0.9, 1.4)
 TRIM_BITS = 5
 MID_SCALE = 16
+TRANSFER_SANITY = 0.1
 
 
 class ParameterError(ValueError):
@@ -31,7 +33,9 @@ class ParameterError(ValueError):
 @dataclass(frozen=True)
 class Parameters:
     vdd: float                      # V
-    f3db: float                     # Hz, closed loop with the PA load
+    f3db: tuple                     # Hz at out 0.4, 0.9, 1.4 V, closed loop with the PA load
+    transfer_env: tuple             # V, rising, of the static transfer with no DC load
+    transfer_out: tuple             # V at out for each transfer_env
     slew_rise: float                # V/s
     slew_fall: float                # V/s
     z_frequency: tuple              # Hz, rising, of the output impedance tables
@@ -42,6 +46,7 @@ class Parameters:
     sense_gain: tuple               # V/A at out 0.4, 0.9, 1.4 V, DC
     sense_gain_ac: tuple            # V/A at 16 MHz, where the ripple is
     sense_offset: tuple             # V at zero linear-stage current
+    sense_offset_cal: float         # V with cal high (replicas dumped), out 0.9 V
     window: tuple                   # V at sense, the comparator's hysteresis
     centre: tuple                   # V at sense, window centre at mid-scale code
     cal_centre: float               # V at sense, trip with cal high at mid-scale code, out 0.9 V
@@ -55,16 +60,19 @@ class Parameters:
     r_low: float                    # ohm
     drive_energy: float             # J per switching cycle, lx wiring included
     iq: float                       # A, supply current with switching idle
+    diode_drop: float               # V, switch body diode during dead time
     inductance: float = 2.2e-6
     inductor_r: float = 6.9
     r_pa: float = 50.0
     c_pa: float = 24e-12
-    diode_drop: float = 0.7         # V, switch body diode during dead time
 
     def __post_init__(self):
-        tables = {"z_frequency", "z_real", "z_imag"}
+        tables = {"z_frequency", "z_real", "z_imag", "transfer_env", "transfer_out"}
         for field in fields(self):
             value = getattr(self, field.name)
+            if isinstance(value, tuple) != (field.type in (tuple, "tuple")):
+                kind = "a list" if field.type in (tuple, "tuple") else "one number"
+                raise ParameterError(f"{field.name} must be {kind}")
             values = value if isinstance(value, tuple) else (value,)
             if field.name in tables:
                 values = self._table(field.name)
@@ -75,7 +83,7 @@ class Parameters:
                     raise ParameterError(f"{field.name}: {item!r} is not a number")
                 if not math.isfinite(item):
                     raise ParameterError(f"{field.name}: {item} is not finite")
-        signed = {"sense_offset", "centre", "cal_centre", "z_real", "z_imag"}
+        signed = {"sense_offset", "sense_offset_cal", "centre", "cal_centre", "z_real", "z_imag"}
         for field in fields(self):
             if field.name in signed:
                 continue
@@ -85,10 +93,11 @@ class Parameters:
                 values = self._table(field.name)
             if any(item < 0 for item in values):
                 raise ParameterError(f"{field.name} is negative")
-        for name in ("vdd", "f3db", "slew_rise", "slew_fall", "inductance", "r_pa", "trim_step"):
+        for name in ("vdd", "slew_rise", "slew_fall", "inductance", "r_pa", "trim_step",
+                     "diode_drop"):
             if getattr(self, name) <= 0:
                 raise ParameterError(f"{name} must be positive")
-        for name in ("sense_gain", "sense_gain_ac"):
+        for name in ("f3db", "sense_gain", "sense_gain_ac"):
             if any(item <= 0 for item in getattr(self, name)):
                 raise ParameterError(f"{name} must be positive")
         if len(self.z_frequency) < 8 or any(
@@ -100,6 +109,23 @@ class Parameters:
                                                for row in rows):
                 raise ParameterError(f"{name} must hold one row of z_frequency's length "
                                      f"for each of {len(LEVELS)} levels")
+        self._check_transfer()
+
+    def _check_transfer(self):
+        env, out = self.transfer_env, self.transfer_out
+        if len(env) < 2 or len(out) != len(env):
+            raise ParameterError("transfer_env and transfer_out must be equal and hold "
+                                 "at least 2 points")
+        if any(b <= a for a, b in zip(env, env[1:])):
+            raise ParameterError("transfer_env must rise")
+        if env[0] > LEVELS[0] / 2 + 1e-9 or env[-1] < LEVELS[-1] / 2 - 1e-9:
+            raise ParameterError(f"the transfer must span env {LEVELS[0] / 2} to "
+                                 f"{LEVELS[-1] / 2} V")
+        # a table far from 2 env is a misread one (columns swapped, wrong units), not a
+        # stage with a gain error
+        if any(abs(o - 2 * e) > TRANSFER_SANITY for e, o in zip(env, out)):
+            raise ParameterError(f"the transfer strays more than {TRANSFER_SANITY} V "
+                                 f"from 2 env")
 
     def _table(self, name):
         value = getattr(self, name)
@@ -145,6 +171,10 @@ class Parameters:
 
     def at(self, name, out):
         return float(np.interp(out, LEVELS, getattr(self, name)))
+
+    def transfer(self, envelope):
+        """Static output for an envelope, by the measured transfer."""
+        return np.interp(envelope, self.transfer_env, self.transfer_out)
 
 
 def classab_excess(current, iq):
@@ -223,11 +253,11 @@ def trip(params, code):
 def calibrate(params):
     """The SAR search of the logic on the model's comparator: env at 0.45 V, cal high.
 
-    In calibration the replicas are disconnected, so the sense output is taken as its
-    zero-current value. A trial code whose trip lies below it makes cmp high, and the
-    logic then drops the trial bit.
+    Cal dumps the replicas into out, so the search sees the sense output with cal high. A
+    trial code whose trip lies below it makes cmp high, and the logic then drops the trial
+    bit.
     """
-    sense = params.sense_offset[1]
+    sense = params.sense_offset_cal
     code = MID_SCALE
     for bit in reversed(range(TRIM_BITS)):
         code |= 1 << bit
@@ -301,16 +331,18 @@ def simulate(params, time, envelope, step=0.1e-9, mode="tracking", code=None, se
     code = calibrate(params) if code is None else int(code)
 
     grid = np.arange(time[0], time[-1] + step / 2, step)
-    target = 2.0 * np.interp(grid, time, envelope)
+    env = np.interp(grid, time, envelope)
+    target = 2.0 * env
+    command = params.transfer(env)
     count = grid.size
     noise = _noise(count, step, params.noise_rms, seed)
 
     vdd = params.vdd
-    omega = 2 * math.pi * params.f3db
     inductance = params.inductance
 
     # level-dependent figures, taken at the target level
     level = np.clip(target, LEVELS[0], LEVELS[-1])
+    omega = 2 * math.pi * np.interp(level, LEVELS, params.f3db)
     # the window is crossed by the ripple, so it is taken at the 16 MHz gain; the centre
     # sets the mean current and is taken at the DC gain
     gain = np.interp(level, LEVELS, params.sense_gain_ac)
@@ -325,7 +357,7 @@ def simulate(params, time, envelope, step=0.1e-9, mode="tracking", code=None, se
     inductor = np.empty(count)
     switch_times = []
 
-    va = target[0]
+    va = command[0]
     vout = va
     il = vout / params.r_pa if mode == "tracking" else 0.0
     if mode == "linear":
@@ -357,7 +389,7 @@ def simulate(params, time, envelope, step=0.1e-9, mode="tracking", code=None, se
             vlx = vout
 
         # linear amplifier
-        dva = omega * (target[k] - va)
+        dva = omega[k] * (command[k] - va)
         dva = min(max(dva, -params.slew_fall), params.slew_rise)
         iload = vout / params.r_pa + params.c_pa * dva
         i_lin = iload - il

@@ -16,6 +16,7 @@ from newtrak import blocks, envelopes, measure, model, post
 OPTIONS = ["reltol=1e-3"]
 
 LEVEL_NAMES = ("0p4", "0p9", "1p4")
+LEVEL_ENVELOPES = (0.2, 0.45, 0.7)
 SINE_START = 4e-6
 SINE_STOP = 8e-6
 OFDM_RECORD = 80e-6
@@ -33,8 +34,12 @@ def transistor_runs(folder):
     def first():
         found = {"deadtime": _run("benches/deadtime.sp", folder / "deadtime")}
         found["zout"] = _run("benches/zout.sp", folder / "zout", control=["set no_device_names"])
-        _run("benches/bandwidth.sp", folder / "bandwidth", params={"venv": 0.45})
-        found["bandwidth"] = post.bandwidth(folder / "bandwidth")
+        found["bandwidth"] = {}
+        for name, envelope in zip(LEVEL_NAMES, LEVEL_ENVELOPES):
+            run = folder / f"bandwidth_out{name}"
+            _run("benches/bandwidth.sp", run, params={"venv": envelope})
+            found["bandwidth"][f"f3db_mhz_out{name}"] = post.bandwidth(run)["f3db_mhz"]
+        found["transfer"] = _run("benches/transfer.sp", folder / "transfer")
         found["slew"] = _run("benches/slew.sp", folder / "slew")
         return found
 
@@ -70,6 +75,12 @@ def output_impedance(folder):
     return list(grid), real, imaginary
 
 
+def static_transfer(folder):
+    """The transfer bench's sweep of env with no DC load, as env and out columns."""
+    table = post.read_table(folder / "transfer" / "transfer_idle.dat", 2)
+    return list(table[:, 0]), list(table[:, 1])
+
+
 def parameters(found, vdd, folder):
     """Model parameters from the block figures, each checked to be there."""
     def take(bench, names):
@@ -86,13 +97,16 @@ def parameters(found, vdd, folder):
     down = per_level("comparator", "delay_down_ns_cm{}", 1e-9)
     comparator = take("comparator", ["cal_centre_mv_cm0p9", "trim_step_mv"])
     stage = take("deadtime", ["r_hs", "r_ls", "dead_hs_to_ls_ns", "dead_ls_to_hs_ns",
-                              "delay_rise_ns", "delay_fall_ns", "e_cycle_pj"])
+                              "delay_rise_ns", "delay_fall_ns", "e_cycle_pj", "diode_drop_v"])
     slew = take("slew", ["rise_v_per_us", "fall_v_per_us"])
     classab = take("classab", ["amplitude_ma", "supply_step_ma", "ripple_rms_mv"])
     z_frequency, z_real, z_imag = output_impedance(folder)
+    transfer_env, transfer_out = static_transfer(folder)
     values = {
         "vdd": vdd,
-        "f3db": take("bandwidth", ["f3db_mhz"])["f3db_mhz"] * 1e6,
+        "f3db": per_level("bandwidth", "f3db_mhz_out{}", 1e6),
+        "transfer_env": transfer_env,
+        "transfer_out": transfer_out,
         "slew_rise": slew["rise_v_per_us"] * 1e6,
         "slew_fall": slew["fall_v_per_us"] * 1e6,
         "z_frequency": z_frequency,
@@ -104,6 +118,8 @@ def parameters(found, vdd, folder):
         "sense_gain": per_level(zout, "sense_gain_mv_per_ma_out{}", 1.0),
         "sense_gain_ac": per_level(zout, "sense_gain_16mhz_mv_per_ma_out{}", 1.0),
         "sense_offset": per_level(zout, "sense_offset_mv_out{}", 1e-3),
+        "sense_offset_cal": take(zout, ["sense_offset_cal_mv_out0p9"])[
+            "sense_offset_cal_mv_out0p9"] * 1e-3,
         "window": per_level("comparator", "window_mv_cm{}", 1e-3),
         "centre": per_level("comparator", "centre_mv_cm{}", 1e-3),
         "cal_centre": comparator["cal_centre_mv_cm0p9"] * 1e-3,
@@ -116,6 +132,7 @@ def parameters(found, vdd, folder):
         "r_high": stage["r_hs"],
         "r_low": stage["r_ls"],
         "drive_energy": stage["e_cycle_pj"] * 1e-12,
+        "diode_drop": stage["diode_drop_v"],
         "iq": take("idle", ["iq_ma"])["iq_ma"] * 1e-3,
     }
     return model.Parameters.from_dict(values)

@@ -6,17 +6,21 @@ import pytest
 
 from newtrak import envelopes, measure, model
 
+ENV_SWEEP = [0.2 + 0.025 * k for k in range(21)]
+
 TYPICAL = {
-    "vdd": 1.8, "f3db": 60e6, "slew_rise": 150e6, "slew_fall": 75e6,
+    "vdd": 1.8, "f3db": [60e6, 60e6, 60e6], "slew_rise": 150e6, "slew_fall": 75e6,
+    "transfer_env": ENV_SWEEP, "transfer_out": [2 * env for env in ENV_SWEEP],
     "classab_iq": 0.8e-3,
     "noise_rms": 0.0,
     "sense_gain": [5.6, 5.6, 6.4], "sense_gain_ac": [8.0, 8.0, 8.5], "sense_offset": [0.6e-3, 1.4e-3, 2.2e-3],
+    "sense_offset_cal": 0.0,
     "window": [60e-3, 60e-3, 60e-3], "centre": [0.07e-3, 0.07e-3, 0.06e-3],
     "cal_centre": 0.15e-3, "trim_step": 1.6e-3,
     "comparator_delay": [2e-9, 2e-9, 2e-9],
     "stage_delay_rise": 1.8e-9, "stage_delay_fall": 0.5e-9,
     "dead_high_to_low": 1.6e-9, "dead_low_to_high": 1.4e-9,
-    "r_high": 1.1, "r_low": 0.7, "drive_energy": 60e-12, "iq": 3.2e-3,
+    "r_high": 1.1, "r_low": 0.7, "drive_energy": 60e-12, "iq": 3.2e-3, "diode_drop": 0.7,
 }
 
 
@@ -75,7 +79,7 @@ def test_high_side_held_gives_inductor_and_switch_losses_in_closed_form():
 
 
 def test_sine_inside_the_bandwidth_lags_by_the_closed_loop_pole():
-    p = params(f3db=20e6)
+    p = params(f3db=[20e6] * 3)
     frequency = 1e6
     time = np.linspace(0, 6e-6, 6001)
     envelope = 0.45 + 0.01 * np.sin(2 * np.pi * frequency * time)
@@ -83,7 +87,7 @@ def test_sine_inside_the_bandwidth_lags_by_the_closed_loop_pole():
     fit = measure.tracking_error(result.time, result.target / 2, result.out, 2.0,
                                  1 / frequency, 3, 100e-9)
     # the pole's phase, and the PA's current through the 60 nH output gives L / R_pa more
-    lag = math.atan(frequency / p.f3db) / (2 * math.pi * frequency) + 60e-9 / p.r_pa
+    lag = math.atan(frequency / 20e6) / (2 * math.pi * frequency) + 60e-9 / p.r_pa
     assert fit.delay == pytest.approx(lag, rel=0.02)
 
 
@@ -153,7 +157,7 @@ def test_square_ripple_matches_the_inductive_estimate():
 
 
 def test_calibration_picks_the_code_nearest_zero_offset():
-    p = params(cal_centre=8.3e-3, sense_offset=[0.0, 0.0, 0.0])
+    p = params(cal_centre=8.3e-3, sense_offset_cal=0.0)
     code = model.calibrate(p)
     assert abs(model.trip(p, code)) <= p.trim_step
 
@@ -162,6 +166,13 @@ def test_calibration_picks_the_code_nearest_zero_offset():
     {"f3db": None}, {"z_real": [[0.0] * 101] * 2}, {"iq": "3.2m"}, {"r_high": float("nan")},
     {"trim_step": -1.6e-3}, {"window": [60e-3, True, 60e-3]}, {"spare": 1.0},
     {"z_frequency": FREQUENCY[::-1]}, {"sense_gain_ac": [8.0, 0.0, 8.0]},
+    {"diode_drop": None}, {"diode_drop": 0.0}, {"sense_offset_cal": None},
+    {"sense_offset_cal": [0.0] * 3}, {"f3db": 60e6}, {"f3db": [60e6, 60e6]},
+    {"f3db": [60e6, -1.0, 60e6]}, {"transfer_env": None}, {"transfer_out": None},
+    {"transfer_out": [2 * env for env in ENV_SWEEP[:-1]]},
+    {"transfer_env": ENV_SWEEP[::-1]}, {"transfer_env": ENV_SWEEP[2:], "transfer_out":
+                                        [2 * env for env in ENV_SWEEP[2:]]},
+    {"transfer_out": ENV_SWEEP}, {"transfer_out": [2 * env for env in ENV_SWEEP[:-1]] + [None]},
 ])
 def test_missing_or_garbled_parameters_fail(change):
     values = dict(TYPICAL)
@@ -197,3 +208,38 @@ def test_ofdm_envelope_is_repeatable():
     first = envelopes.ofdm(20e-6)[1]
     second = envelopes.ofdm(20e-6)[1]
     assert np.array_equal(first, second)
+
+
+def test_static_transfer_sets_the_dc_output():
+    # a stage that reads 1.957 env + 12 mV, as a low loop gain would leave it
+    measured = [1.957 * env + 12e-3 for env in ENV_SWEEP]
+    p = params(transfer_out=measured)
+    for env in (0.2, 0.3125, 0.7):
+        result = model.simulate(p, *dc(2 * env, 1e-6), mode="linear")
+        settled = result.window(0.5e-6)
+        assert result.out[settled].mean() == pytest.approx(1.957 * env + 12e-3, abs=1e-5)
+        # the target stays 2 env, so the error shows in the tracking figures
+        assert result.target[settled].mean() == pytest.approx(2 * env)
+
+
+def test_bandwidth_is_taken_at_the_output_level():
+    frequency = 1e6
+    time = np.linspace(0, 6e-6, 6001)
+    envelope = 0.3 + 0.005 * np.sin(2 * np.pi * frequency * time)
+    for f3db in ([10e6, 10e6, 40e6], [40e6, 40e6, 10e6]):
+        # out stays between 0.59 and 0.61 V, where the first two levels set the pole
+        result = model.simulate(params(f3db=f3db), time, envelope, mode="linear")
+        fit = measure.tracking_error(result.time, result.target / 2, result.out, 2.0,
+                                     1 / frequency, 3, 100e-9)
+        lag = math.atan(frequency / f3db[0]) / (2 * math.pi * frequency) + 60e-9 / 50.0
+        assert fit.delay == pytest.approx(lag, rel=0.02)
+
+
+def test_calibration_searches_on_the_sense_with_cal_high():
+    # the circuit's search sees 0 V with the replicas dumped and picks 16; the sense with
+    # them connected (1.18 mV) would have picked 15
+    p = params(cal_centre=0.8e-3, trim_step=2.8e-3, sense_offset=[0.6e-3, 1.18e-3, 2.2e-3],
+               sense_offset_cal=0.0)
+    assert model.calibrate(p) == 16
+    assert model.calibrate(params(cal_centre=0.8e-3, trim_step=2.8e-3,
+                                  sense_offset_cal=1.18e-3)) == 15
