@@ -6,8 +6,12 @@ newtrak sine: calibration at 0.45 V, then a 1 MHz sine from 0.4 to 1.4 V out
 .include spice/newtrak.spice
 .include benches/power_up.spice
 
-* envelope held at 0.45 V until after ready, then the sine
-venv envsrc 0 sin(0.45 0.25 1meg 18u)
+* envelope held at 0.45 V until after ready, then the sine, then env held at 0.2, 0.45 and
+* 0.7 V for 2.5 us each; the second sine cancels the first from 22 us, and the extra sources
+* add no breakpoint before then, so the sine's figures are not moved
+venv envsrc stop sin(0.45 0.25 1meg 18u)
+vstop stop hold sin(0 -0.25 1meg 22u)
+vhold hold 0 pwl(0 0 22u 0 22.02u -0.25 24.5u -0.25 24.52u 0 27u 0 27.02u 0.25)
 renv envsrc env 50
 cenv env 0 0.2p
 
@@ -24,8 +28,8 @@ cpa pa 0 24p
 
 .control
 set num_threads=1
-save v(env) v(out) v(vdd) i(vsupply) i(vload) v(ready)
-tran 0.2n 22u 0 1n uic
+save v(env) v(out) v(vdd) i(vsupply) i(vload) v(ready) i(linductor) v(lx)
+tran 0.2n 29.5u 0 1n uic
 meas tran ready_us when v(ready)=0.9 rise=1
 if ready_us > 17.9u
   echo "sine: ready after the sine started"
@@ -37,5 +41,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata sine.dat v(env) v(out) v(vdd) isupply iload
+wrdata hold.dat v(env) iload i(linductor) v(lx) v(vdd)
 .endc
 .end

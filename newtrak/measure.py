@@ -134,3 +134,44 @@ def bandwidth_3db(frequency, response):
         raise MeasureError("response starts below its own reference")
     share = (magnitude[k - 1] - level) / (magnitude[k - 1] - magnitude[k])
     return float(np.exp(np.log(frequency[k - 1]) + share * np.log(frequency[k] / frequency[k - 1])))
+
+
+def rising_crossings(time, signal, level):
+    """Times where a signal crosses a level going up, by linear interpolation."""
+    below = signal[:-1] < level
+    above = signal[1:] >= level
+    k = np.nonzero(below & above)[0]
+    share = (level - signal[k]) / (signal[k + 1] - signal[k])
+    return time[k] + share * (time[k + 1] - time[k])
+
+
+def cycle_mean(time, value, switch_node, level, start, stop, min_cycles=4):
+    """Time-weighted mean of a value over the whole switching cycles inside [start, stop].
+
+    A cycle runs from one rising crossing of the switch node through `level` to the next.
+    Where the switch node stays on one side of `level` throughout (one switch held on, as
+    at the top of the range from a low supply), the mean is taken over the whole window.
+    Returns the mean and the number of whole cycles, 0 for a held switch.
+    """
+    time, (value, switch_node) = _check_series(time, value, switch_node)
+    if not time[0] <= start < stop <= time[-1] + 1e-15:
+        raise MeasureError("averaging window outside the record")
+    inside = (time >= start) & (time <= stop)
+    held = switch_node[inside] > level
+    if held.all() or not held.any():
+        first, last = start, stop
+        keep = inside & (time > first) & (time < last)
+        t = np.concatenate(([first], time[keep], [last]))
+        v = np.interp(t, time, value)
+        return float(np.trapezoid(v, t) / (last - first)), 0
+    edges = rising_crossings(time[inside], switch_node[inside], level)
+    if edges.size < min_cycles + 1:
+        raise MeasureError(f"{max(edges.size - 1, 0)} whole switching cycles between "
+                           f"{start * 1e6:.3g} and {stop * 1e6:.3g} us, "
+                           f"at least {min_cycles} needed")
+    first, last = edges[0], edges[-1]
+    keep = (time > first) & (time < last)
+    t = np.concatenate(([first], time[keep], [last]))
+    v = np.concatenate(([np.interp(first, time, value)], value[keep],
+                        [np.interp(last, time, value)]))
+    return float(np.trapezoid(v, t) / (last - first)), int(edges.size - 1)

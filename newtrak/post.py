@@ -1,6 +1,6 @@
 """Post scripts of the benches: read what a deck wrote in its run folder, print figures.
 
-    python3 -m newtrak.post sine|stability|bandwidth [RUN_DIR]
+    python3 -m newtrak.post sine|tracking|stability|bandwidth [RUN_DIR]
 
 RUN_DIR defaults to $SIGNOFF_DIR. Figures are printed as `name = value`.
 """
@@ -16,6 +16,13 @@ SINE_PERIOD = 1e-6
 SINE_CYCLES = 2
 SINE_GAIN = 2.0
 MAX_DELAY = 100e-9
+
+# the sine bench's holds after its sine (benches/sine.sp)
+SINE_END = 22e-6
+HOLD_LEVELS = {"0p4": 0.2, "0p9": 0.45, "1p4": 0.7}
+HOLD_TIME = 2.5e-6
+HOLD_EDGE = 20e-9
+HOLD_SETTLE = 1e-6
 
 
 def read_table(path, columns):
@@ -38,9 +45,17 @@ def read_table(path, columns):
     return data
 
 
+def sine_table(folder):
+    """sine.dat up to the end of the sine; the sine bench runs on into its holds."""
+    data = read_table(Path(folder) / "sine.dat", 6)
+    data = data[data[:, 0] <= SINE_END * (1 + 1e-9)]
+    if data.shape[0] < 16:
+        raise measure.MeasureError("sine.dat holds no sine")
+    return data
+
+
 def sine(folder):
-    data = read_table(folder / "sine.dat", 6)
-    time, envelope, output, supply_v, supply_i, load_i = data.T
+    time, envelope, output, supply_v, supply_i, load_i = sine_table(folder).T
     time, keep = np.unique(time, return_index=True)
     envelope, output, supply_v, supply_i, load_i = (
         c[keep] for c in (envelope, output, supply_v, supply_i, load_i))
@@ -62,6 +77,39 @@ def sine(folder):
     }
 
 
+def hold_means(folder):
+    """Mean linear-stage current over whole switching cycles at each held level.
+
+    The stage delivers the PA's current less the inductor's. The capacitors at out take part
+    of the ripple too, but their charge returns within each cycle, so they drop out of the
+    mean over whole cycles.
+    """
+    data = read_table(folder / "hold.dat", 6)
+    time, envelope, load_i, inductor_i, switch_node, supply_v = data.T
+    time, keep = np.unique(time, return_index=True)
+    envelope, load_i, inductor_i, switch_node, supply_v = (
+        c[keep] for c in (envelope, load_i, inductor_i, switch_node, supply_v))
+    if time[-1] < SINE_END + len(HOLD_LEVELS) * HOLD_TIME - 1e-12:
+        raise measure.MeasureError("hold.dat ends before the last hold")
+    level = 0.5 * float(np.median(supply_v[time >= SINE_END]))
+    figures = {}
+    for index, (name, env) in enumerate(HOLD_LEVELS.items()):
+        start = SINE_END + index * HOLD_TIME + HOLD_EDGE + HOLD_SETTLE
+        stop = SINE_END + (index + 1) * HOLD_TIME
+        window = (time >= start) & (time <= stop)
+        if np.abs(envelope[window] - env).max() > 1e-3:
+            raise measure.MeasureError(f"env is not held at {env} V from {start * 1e6:.3g} us")
+        mean, _ = measure.cycle_mean(time, load_i - inductor_i, switch_node, level, start, stop)
+        figures[f"mean_stage_ma_out{name}"] = mean * 1e3
+    figures["mean_stage_ma"] = max(figures.values(), key=abs)
+    return figures
+
+
+def tracking(folder):
+    holds = hold_means(folder)
+    return {**sine(folder), **holds}
+
+
 def stability(folder):
     data = read_table(folder / "loop.dat", 3)
     frequency, real, imaginary = data.T
@@ -77,7 +125,7 @@ def bandwidth(folder):
     return {"f3db_mhz": measure.bandwidth_3db(frequency, real + 1j * imaginary) / 1e6}
 
 
-BENCHES = {"sine": sine, "stability": stability, "bandwidth": bandwidth}
+BENCHES = {"sine": sine, "tracking": tracking, "stability": stability, "bandwidth": bandwidth}
 
 
 def main(argv):

@@ -179,3 +179,134 @@ def test_post_sine_end_to_end(tmp_path, capsys):
     assert float(printed["rms_error_mv"]) == pytest.approx(12.0, rel=0.05)
     load = np.mean(output**2) / 50.0
     assert float(printed["efficiency_pct"]) == pytest.approx(100 * load / 0.036, rel=0.03)
+
+
+def switching_record(offset, level=0.9, frequency=12e6, ripple=20e-3, start=0.0, stop=3e-6,
+                     seed=5, step=0.1e-9):
+    """Switch node, PA and inductor currents whose stage current averages `offset` over
+    whole cycles. Samples crowd into the first half of the high-side phase, so an unweighted
+    mean is wrong."""
+    duty = level / 1.8
+    rng = np.random.default_rng(seed)
+    base = np.arange(start, stop, step)
+    extra = rng.uniform(start, stop, 40000)
+    extra = extra[((extra - start) * frequency) % 1.0 < duty / 2]
+    time = np.unique(np.concatenate((base, extra, [stop])))
+    phase = ((time - start) * frequency) % 1.0
+    load = np.full_like(time, level / 50.0)
+    mean_inductor = load[0] - offset
+    rising = mean_inductor - ripple / 2 + ripple * phase / duty
+    falling = mean_inductor + ripple / 2 - ripple * (phase - duty) / (1 - duty)
+    inductor = np.where(phase < duty, rising, falling)
+    edge = 0.1e-9 * frequency
+    lx = 1.8 * np.clip(np.minimum(phase / edge, (duty - phase) / edge + 1), 0, 1)
+    return time, load, inductor, lx
+
+
+def test_cycle_mean_known_answer():
+    time, load, inductor, lx = switching_record(-0.38e-3)
+    stage = load - inductor
+    mean, cycles = measure.cycle_mean(time, stage, lx, 0.9, 0.13e-6, 2.91e-6)
+    assert mean == pytest.approx(-0.38e-3, abs=5e-6)
+    assert cycles == 32
+    # a plain sample mean is pulled toward the crowded phase, which the test relies on
+    inside = (time >= 0.13e-6) & (time <= 2.91e-6)
+    assert abs(stage[inside].mean() - -0.38e-3) > 1e-3
+
+
+def test_cycle_mean_sign_follows_the_stage():
+    time, load, inductor, lx = switching_record(0.62e-3)
+    sourcing, _ = measure.cycle_mean(time, load - inductor, lx, 0.9, 0.0, 3e-6)
+    sinking, _ = measure.cycle_mean(time, inductor - load, lx, 0.9, 0.0, 3e-6)
+    assert sourcing == pytest.approx(0.62e-3, abs=5e-6)
+    assert sinking == pytest.approx(-0.62e-3, abs=5e-6)
+
+
+def test_cycle_mean_fails_without_enough_cycles_or_record():
+    time, load, inductor, lx = switching_record(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_mean(time, load - inductor, lx, 0.9, 1e-6, 1.2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_mean(time, load - inductor, lx, 0.9, 2e-6, 4e-6)
+    bad = load.copy()
+    bad[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_mean(time, bad - inductor, lx, 0.9, 0.0, 3e-6)
+
+
+def test_cycle_mean_with_the_high_side_held_on():
+    # no switching, so the mean runs over the whole window: a ramp from 1 to 2 mA
+    time = np.unique(np.concatenate((np.linspace(0, 3e-6, 301), np.linspace(1e-6, 1.1e-6, 500))))
+    current = 1e-3 + 1e-3 * time / 3e-6
+    mean, cycles = measure.cycle_mean(time, current, np.full_like(time, 1.58), 0.81, 0.0, 3e-6)
+    assert cycles == 0
+    assert mean == pytest.approx(1.5e-3, rel=1e-6)
+
+
+HOLD_MEANS = {"0p4": -0.38e-3, "0p9": 0.31e-3, "1p4": -0.05e-3}
+
+
+def tracking_tables(folder, means=HOLD_MEANS, env_error=0.0):
+    """sine.dat and hold.dat of the sine bench: a sine ending at post.SINE_END, then holds
+    whose stage currents average `means`."""
+    time, envelope, output = sine_record(delay=6e-9, ripple=0.012, points=20000)
+    time = time + post.SINE_END - time[-1]
+    columns = [[time, envelope, output, np.full_like(time, 1.8), np.full_like(time, 0.02),
+                output / 50.0]]
+    holds = [[time, envelope, output / 50.0, output / 50.0, np.zeros_like(time),
+              np.full_like(time, 1.8)]]
+    for index, (name, env) in enumerate(post.HOLD_LEVELS.items()):
+        start = post.SINE_END + index * post.HOLD_TIME
+        t, load, inductor, lx = switching_record(means[name], level=2 * env,
+                                                 start=start, stop=start + post.HOLD_TIME,
+                                                 seed=index, step=0.5e-9)
+        keep = t > start
+        t, load, inductor, lx = t[keep], load[keep], inductor[keep], lx[keep]
+        level = np.full_like(t, env + env_error)
+        columns.append([t, level, 2 * level, np.full_like(t, 1.8), np.full_like(t, 0.02),
+                        load])
+        holds.append([t, level, load, inductor, lx, np.full_like(t, 1.8)])
+    sine_table = np.concatenate([np.column_stack(c) for c in columns])
+    hold_table = np.concatenate([np.column_stack(c) for c in holds])
+    np.savetxt(folder / "sine.dat", sine_table, header="time env out vdd isupply iload",
+               comments="")
+    np.savetxt(folder / "hold.dat", hold_table,
+               header="time env iload i(linductor) lx vdd", comments="")
+    return columns[0]
+
+
+def test_post_tracking_known_means_and_unchanged_sine(tmp_path, capsys):
+    sine_only = tracking_tables(tmp_path)
+    assert post.main(["post", "tracking", str(tmp_path)]) == 0
+    printed = {k: float(v) for k, v in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    for name, mean in HOLD_MEANS.items():
+        assert printed[f"mean_stage_ma_out{name}"] == pytest.approx(mean * 1e3, abs=0.01)
+    assert printed["mean_stage_ma"] == pytest.approx(-0.38, abs=0.01)
+
+    # the holds after the sine leave the sine's figures as they were
+    alone = tmp_path / "alone"
+    alone.mkdir()
+    np.savetxt(alone / "sine.dat", np.column_stack(sine_only),
+               header="time env out vdd isupply iload", comments="")
+    for name, value in post.sine(alone).items():
+        assert printed[name] == pytest.approx(value, rel=1e-5)
+
+
+def test_post_tracking_missing_or_garbled_holds_fail(tmp_path, capsys):
+    tracking_tables(tmp_path)
+    (tmp_path / "hold.dat").unlink()
+    assert post.main(["post", "tracking", str(tmp_path)]) == 1
+
+    tracking_tables(tmp_path, env_error=5e-3)
+    assert post.main(["post", "tracking", str(tmp_path)]) == 1
+
+    tracking_tables(tmp_path)
+    lines = (tmp_path / "hold.dat").read_text().splitlines()
+    (tmp_path / "hold.dat").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    assert post.main(["post", "tracking", str(tmp_path)]) == 1
+
+    tracking_tables(tmp_path)
+    lines[5] = lines[5].replace(lines[5].split()[2], "x")
+    (tmp_path / "hold.dat").write_text("\n".join(lines) + "\n")
+    assert post.main(["post", "tracking", str(tmp_path)]) == 1
