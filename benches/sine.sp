@@ -6,9 +6,8 @@ newtrak sine: calibration at 0.45 V, then a 1 MHz sine from 0.4 to 1.4 V out
 .include spice/newtrak.spice
 .include benches/power_up.spice
 
-* envelope held at 0.45 V until after ready, then the sine, then env held at 0.2, 0.45 and
-* 0.7 V for 2.5 us each; the second sine cancels the first from 22 us, and the extra sources
-* add no breakpoint before then, so the sine's figures are not moved
+* envelope held at 0.45 V until after ready, then the sine, then held at 0.2, 0.45 and 0.7 V
+* for 2.5 us each; the second sine cancels the first from 22 us
 venv envsrc stop sin(0.45 0.25 1meg 18u)
 vstop stop hold sin(0 -0.25 1meg 22u)
 vhold hold 0 pwl(0 0 22u 0 22.02u -0.25 24.5u -0.25 24.52u 0 27u 0 27.02u 0.25)
