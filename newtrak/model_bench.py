@@ -17,6 +17,7 @@ OPTIONS = ["reltol=1e-3"]
 
 LEVEL_NAMES = ("0p4", "0p9", "1p4")
 LEVEL_ENVELOPES = (0.2, 0.45, 0.7)
+GAIN_TOLERANCE = 0.05
 SINE_START = 4e-6
 SINE_STOP = 8e-6
 OFDM_RECORD = 80e-6
@@ -38,7 +39,13 @@ def transistor_runs(folder):
         for name, envelope in zip(LEVEL_NAMES, LEVEL_ENVELOPES):
             run = folder / f"bandwidth_out{name}"
             _run("benches/bandwidth.sp", run, params={"venv": envelope})
-            found["bandwidth"][f"f3db_mhz_out{name}"] = post.bandwidth(run)["f3db_mhz"]
+            response = post.bandwidth(run)
+            # a stage that cannot hold its level with the PA load has no closed-loop pole
+            if abs(response["low_frequency_gain"] - 2.0) > GAIN_TOLERANCE * 2.0:
+                raise blocks.BlockError(
+                    f"bandwidth at env {envelope} V: low-frequency gain "
+                    f"{response['low_frequency_gain']:.3g}, the stage is out of regulation")
+            found["bandwidth"][f"f3db_mhz_out{name}"] = response["f3db_mhz"]
         found["transfer"] = _run("benches/transfer.sp", folder / "transfer")
         found["slew"] = _run("benches/slew.sp", folder / "slew")
         return found

@@ -122,7 +122,9 @@ def stability(folder):
 def bandwidth(folder):
     data = read_table(folder / "response.dat", 3)
     frequency, real, imaginary = data.T
-    return {"f3db_mhz": measure.bandwidth_3db(frequency, real + 1j * imaginary) / 1e6}
+    response = real + 1j * imaginary
+    return {"f3db_mhz": measure.bandwidth_3db(frequency, response) / 1e6,
+            "low_frequency_gain": float(abs(response[0]))}
 
 
 BENCHES = {"sine": sine, "tracking": tracking, "stability": stability, "bandwidth": bandwidth}

@@ -40,8 +40,9 @@ def transfer_rows():
 class FakeBlocks:
     """Stands in for the transistor runs: writes each deck's tables and returns its figures."""
 
-    def __init__(self, drop=(), transfer=None):
+    def __init__(self, drop=(), transfer=None, gains=None):
         self.drop = set(drop)
+        self.gains = gains or {}
         self.transfer = transfer_rows() if transfer is None else transfer
         self.bandwidth_levels = []
 
@@ -58,7 +59,7 @@ class FakeBlocks:
             envelope = params["venv"]
             self.bandwidth_levels.append(envelope)
             frequency = np.logspace(4, 9, 501)
-            response = 2.0 / (1 + 1j * frequency / POLES[envelope])
+            response = self.gains.get(envelope, 2.0) / (1 + 1j * frequency / POLES[envelope])
             np.savetxt(folder / "response.dat",
                        np.column_stack((frequency, response.real, response.imag)),
                        header="frequency real imaginary", comments="")
@@ -132,3 +133,12 @@ def test_unreadable_transfer_table_fails(tmp_path, fake):
     table.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
         model_bench.parameters(found, 1.8, tmp_path)
+
+
+def test_bandwidth_out_of_regulation_fails(tmp_path, fake):
+    # at 1.4 V from 1.62 V the stage cannot source the PA's 28 mA and its gain collapses
+    fake(gains={0.7: 0.39})
+    with pytest.raises(blocks.BlockError):
+        parameters(tmp_path)
+    fake(gains={0.7: 1.94})
+    assert parameters(tmp_path).f3db[2] == pytest.approx(POLES[0.7], rel=0.01)
