@@ -38,9 +38,10 @@ def transistor_runs(folder):
         found["bandwidth"] = {}
         for name, envelope in zip(LEVEL_NAMES, LEVEL_ENVELOPES):
             run = folder / f"bandwidth_out{name}"
-            _run("benches/bandwidth.sp", run, params={"venv": envelope})
+            _run("benches/bandwidth.sp", run, params={"venv": envelope, "assist": 1})
             response = post.bandwidth(run)
-            # a stage that cannot hold its level with the PA load has no closed-loop pole
+            # the buck's share of the PA current is carried by the bench, as in tracking;
+            # a stage still out of regulation has no closed-loop pole
             if abs(response["low_frequency_gain"] - 2.0) > GAIN_TOLERANCE * 2.0:
                 raise blocks.BlockError(
                     f"bandwidth at env {envelope} V: low-frequency gain "
