@@ -20,7 +20,7 @@ MAX_DELAY = 100e-9
 # the sine bench's holds after its sine (benches/sine.sp)
 SINE_END = 22e-6
 HOLD_LEVELS = {"0p4": 0.2, "0p9": 0.45, "1p4": 0.7}
-HOLD_TIME = 2.5e-6
+HOLD_TIME = 1.8e-6
 HOLD_EDGE = 20e-9
 HOLD_SETTLE = 1e-6
 
