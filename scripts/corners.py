@@ -45,6 +45,7 @@ COLUMNS = {
         ("delay_up_ns_cm1p4", "delay up 1.4 V (ns)"),
         ("delay_down_ns_cm0p4", "delay down 0.4 V (ns)"),
         ("delay_down_ns_cm1p4", "delay down 1.4 V (ns)"),
+        ("isupply_ma", "supply (mA)"),
     ],
     "stability": [
         ("pm_deg@venv=0.2", "PM 0.4 V (deg)"),
@@ -68,6 +69,7 @@ COLUMNS = {
         ("r_damp_out_0v4", "damping 0.4 V (ohm)"),
         ("r_damp_out_0v9", "damping 0.9 V (ohm)"),
         ("r_damp_out_1v4", "damping 1.4 V (ohm)"),
+        ("diode_drop_v", "body diode (V)"),
     ],
 }
 
@@ -143,6 +145,31 @@ def table(bench, runs, corners):
     return "\n".join(lines)
 
 
+def loop_delay(runs, corners):
+    """Comparator input to lx on each edge: the comparator's delay on its 4 mV/ns ramp at each
+    level plus the power stage's delay on the same edge."""
+    lines = ["**Loop delay, comparator input to lx, worst of out 0.4, 0.9 and 1.4 V "
+             "(comparator and deadtime, schematic)**", "",
+             "| Corner | lx rising (ns) | lx falling (ns) | rising - falling, worst (ns) |",
+             "| --- | --- | --- | --- |"]
+    for corner in corners:
+        comparator, stage = runs.get(("comparator", corner)), runs.get(("deadtime", corner))
+        if not isinstance(comparator, dict) or not isinstance(stage, dict):
+            lines.append(f"| {corner} | missing | | |")
+            continue
+        try:
+            rising = [comparator[f"delay_up_ns_cm{level}"] + stage["delay_rise_ns"]
+                      for level in ("0p4", "0p9", "1p4")]
+            falling = [comparator[f"delay_down_ns_cm{level}"] + stage["delay_fall_ns"]
+                       for level in ("0p4", "0p9", "1p4")]
+        except KeyError:
+            lines.append(f"| {corner} | missing | | |")
+            continue
+        spread = max(abs(up - down) for up, down in zip(rising, falling))
+        lines.append(f"| {corner} | {max(rising):.3g} | {max(falling):.3g} | {spread:.3g} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
@@ -172,6 +199,7 @@ def main():
              "figure is listed with the first error in its log.", ""]
     for bench in COLUMNS:
         parts += [table(bench, runs, CORNERS), ""]
+    parts += [loop_delay(runs, CORNERS), ""]
     parts += ["Output stage on 10 mismatch seeds (zout, schematic):", ""]
     parts += [f"- {line}" for line in seed_lines] or ["- no seeded figure was printed"]
     parts.append(END)
