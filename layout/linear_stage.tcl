@@ -8,20 +8,20 @@ set mos_table {
   xmpf   pfet_01v8_lvt   4   0.5  1  nfold  ib_la  vdd
   xmnf   nfet_01v8       4   0.5  1  nfold  nfold  vss
   xmpvcn pfet_01v8_lvt   4   0.5  1  vcn    ib_la  vdd
-  xmnvcn nfet_01v8       1   1.5  1  vcn    vcn    vss
+  xmnvcn nfet_01v8       1   1.2  1  vcn    vcn    vss
   xmnvcp nfet_01v8       2   0.5  1  vcp    nbias  vss
-  xmpvcp pfet_01v8_lvt   4   1.5  1  vcp    vcp    vdd
+  xmpvcp pfet_01v8_lvt   4   0.75 1  vcp    vcp    vdd
   xmpt   pfet_01v8_lvt   160 0.5  40 tail   ib_la  vdd
   xmi1   pfet_01v8_lvt   320 0.35 32 fold2  env    tail
   xmi2   pfet_01v8_lvt   320 0.35 32 fold1  fb     tail
-  xmn1   nfet_01v8       120 0.5  30 fold1  nfold  vss
-  xmn2   nfet_01v8       120 0.5  30 fold2  nfold  vss
+  xmn1   nfet_01v8       112 0.5  28 fold1  nfold  vss
+  xmn2   nfet_01v8       112 0.5  28 fold2  nfold  vss
   xmnc1  nfet_01v8       24  0.3  8  m1     vcn    fold1
   xmnc2  nfet_01v8       24  0.3  8  gp     vcn    fold2
-  xmp3   pfet_01v8_lvt   16  0.5  4  top1   m1     vdd
-  xmp4   pfet_01v8_lvt   16  0.5  4  top2   m1     vdd
-  xmpc3  pfet_01v8_lvt   12  0.35 4  m1     vcp    top1
-  xmpc4  pfet_01v8_lvt   12  0.35 4  gp     vcp    top2
+  xmp3   pfet_01v8_lvt   128 1    16 top1   m1     vdd
+  xmp4   pfet_01v8_lvt   128 1    16 top2   m1     vdd
+  xmpc3  pfet_01v8_lvt   96  0.5  16 m1     vcp    top1
+  xmpc4  pfet_01v8_lvt   96  0.5  16 gp     vcp    top2
   xmhb   pfet_01v8_lvt   8   1    2  ib_hold ib_hold vdd
   xmhs   pfet_01v8_lvt   168 1    42 hd     ib_hold vdd
   xmh    nfet_01v8       16  0.15 4  hd     hold   vss

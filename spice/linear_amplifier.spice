@@ -7,9 +7,9 @@ xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 
 xmpf nfold ib_la vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnf nfold nfold vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 4/0.5 for the folding sinks
 xmpvcn vcn ib_la vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 l=1.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts the folding nodes near 0.19 V
+xmnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 l=1.2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ folding nodes near 0.18 V at tt and 0.25 V at ff_hot, where the pair needs the room at env 0.2 V
 xmnvcp vcp nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ leaves about 0.2 V across the top mirror
+xmpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.75 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ leaves about 0.2 V across the top mirror at tt and 0.25 V at ff_hot
 
 * tail and input pair
 xmpt tail ib_la vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=160 nf=40 ad=24.36 as=24.36 pd=180.18 ps=180.18 $ 40 units, about 450 uA
@@ -17,20 +17,20 @@ xmi1 fold2 env tail tail sky130_fd_pr__pfet_01v8_lvt l=0.35 w=320 nf=32 ad=49.3 
 xmi2 fold1 fb tail tail sky130_fd_pr__pfet_01v8_lvt l=0.35 w=320 nf=32 ad=49.3 as=49.3 pd=349.86 ps=349.86
 
 * folding sinks and cascodes
-xmn1 fold1 nfold vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=120 nf=30 ad=17.98 as=17.98 pd=137.28 ps=137.28 $ 30 units, 75 uA left for each branch; wide for 0.1 V vdsat under the pair's headroom
-xmn2 fold2 nfold vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=120 nf=30 ad=17.98 as=17.98 pd=137.28 ps=137.28
+xmn1 fold1 nfold vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=112 nf=28 ad=17.4 as=17.4 pd=128.7 ps=128.7 $ 28 units, 55 to 85 uA left for each branch at tt; wide for 0.1 V vdsat under the pair's headroom
+xmn2 fold2 nfold vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=112 nf=28 ad=17.4 as=17.4 pd=128.7 ps=128.7
 xmnc1 m1 vcn fold1 vss sky130_fd_pr__nfet_01v8 l=0.3 w=24 nf=8 ad=4.35 as=4.35 pd=32.58 ps=32.58 $ l=0.3 for the gain under load
 xmnc2 gp vcn fold2 vss sky130_fd_pr__nfet_01v8 l=0.3 w=24 nf=8 ad=4.35 as=4.35 pd=32.58 ps=32.58
 
 * top mirror
-xmp3 top1 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=16 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xmp4 top2 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=16 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xmpc3 m1 vcp top1 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=12 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
-xmpc4 gp vcp top2 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=12 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
+xmp3 top1 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=128 nf=16 ad=20.88 as=20.88 pd=149.22 ps=149.22 $ wide and long, saturated with its cascode in the 0.45 V that the output pmos leaves above gp at ff_hot
+xmp4 top2 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=128 nf=16 ad=20.88 as=20.88 pd=149.22 ps=149.22
+xmpc3 m1 vcp top1 vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=96 nf=16 ad=15.66 as=15.66 pd=113.22 ps=113.22 $ l=0.5 for the gain at gp
+xmpc4 gp vcp top2 vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=96 nf=16 ad=15.66 as=15.66 pd=113.22 ps=113.22
 
 * quasi-floating nmos gate
 xccab gn gp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, gn follows 0.92 to 0.94 of gp at 16 MHz (zout); top plate on gn so that the bottom plate's load falls on the driven gp
-xrhold gn hold vss sky130_fd_pr__res_high_po w=0.35 l=148 $ 135 kohm, 0.3 us with the coupling cap, so gn is back at its idle level 2 us after ready
+xrhold gn hold vss sky130_fd_pr__res_high_po w=0.35 l=148 $ 148 kohm at tt (155 kohm drawn in eight segments), about 0.3 us with the coupling cap, so gn is back at its idle level 2 us after ready
 
 * hold fingers
 * four output fingers carry Iq x 4/30 with their drains near out, so drain-induced
@@ -58,7 +58,7 @@ xmno out gn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=30 ad=18.56 as=18.56
 
 * miller compensation
 xccp gp zp sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ 2.3 pF, for 60 degrees at ff_cold with the drawn stage's wiring
-xrzp zp out vss sky130_fd_pr__res_high_po w=1.41 l=2 $ 0.6 kohm, more pushes the crossing up at ff_cold
+xrzp zp out vss sky130_fd_pr__res_high_po w=1.41 l=2 $ 0.74 kohm at tt, more pushes the crossing up at ff_cold
 
 * gain network
 xr1 outs fb vss sky130_fd_pr__res_high_po w=1.41 l=17.6 $ 4.3 kohm
