@@ -18,8 +18,8 @@ set mos_table {
   xmn2   nfet_01v8       112 0.5  28 fold2  nfold  vss
   xmnc1  nfet_01v8       24  0.3  8  m1     vcn    fold1
   xmnc2  nfet_01v8       24  0.3  8  gp     vcn    fold2
-  xmp3   pfet_01v8_lvt   128 1    16 top1   m1     vdd
-  xmp4   pfet_01v8_lvt   128 1    16 top2   m1     vdd
+  xmp3   pfet_01v8_lvt   96  0.75 16 top1   m1     vdd
+  xmp4   pfet_01v8_lvt   96  0.75 16 top2   m1     vdd
   xmpc3  pfet_01v8_lvt   96  0.5  16 m1     vcp    top1
   xmpc4  pfet_01v8_lvt   96  0.5  16 gp     vcp    top2
   xmhb   pfet_01v8_lvt   8   1    2  ib_hold ib_hold vdd

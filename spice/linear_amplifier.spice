@@ -23,8 +23,8 @@ xmnc1 m1 vcn fold1 vss sky130_fd_pr__nfet_01v8 l=0.3 w=24 nf=8 ad=4.35 as=4.35 p
 xmnc2 gp vcn fold2 vss sky130_fd_pr__nfet_01v8 l=0.3 w=24 nf=8 ad=4.35 as=4.35 pd=32.58 ps=32.58
 
 * top mirror
-xmp3 top1 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=128 nf=16 ad=20.88 as=20.88 pd=149.22 ps=149.22 $ wide and long, saturated with its cascode in the 0.45 V that the output pmos leaves above gp at ff_hot
-xmp4 top2 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=128 nf=16 ad=20.88 as=20.88 pd=149.22 ps=149.22
+xmp3 top1 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.75 w=96 nf=16 ad=15.66 as=15.66 pd=113.22 ps=113.22 $ wide and long, saturated with its cascode in the 0.45 V that the output pmos leaves above gp at ff_hot
+xmp4 top2 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.75 w=96 nf=16 ad=15.66 as=15.66 pd=113.22 ps=113.22
 xmpc3 m1 vcp top1 vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=96 nf=16 ad=15.66 as=15.66 pd=113.22 ps=113.22 $ l=0.5 for the gain at gp
 xmpc4 gp vcp top2 vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=96 nf=16 ad=15.66 as=15.66 pd=113.22 ps=113.22
 
