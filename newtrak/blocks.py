@@ -119,9 +119,10 @@ def figures(text):
     return found
 
 
-def run(deck, folder, params=None, options=None, control=None, timeout=1800):
+def run(deck, folder, params=None, options=None, control=None, timeout=1800, netlist=None):
     """Run one deck in its own folder and return the figures it printed."""
-    header, netlist, _ = environment()
+    header, cells, _ = environment()
+    netlist = netlist or cells
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = compose(deck, header, netlist, params, options, control)
