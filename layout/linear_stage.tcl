@@ -8,7 +8,7 @@ set mos_table {
   xmpf   pfet_01v8_lvt   4   0.5  1  nfold  ib_la  vdd
   xmnf   nfet_01v8       4   0.5  1  nfold  nfold  vss
   xmpvcn pfet_01v8_lvt   4   0.5  1  vcn    ib_la  vdd
-  xmnvcn nfet_01v8       1   1.2  1  vcn    vcn    vss
+  xmnvcn nfet_01v8       1   0.9  1  vcn    vcn    vss
   xmnvcp nfet_01v8       2   0.5  1  vcp    nbias  vss
   xmpvcp pfet_01v8_lvt   4   0.75 1  vcp    vcp    vdd
   xmpt   pfet_01v8_lvt   160 0.5  40 tail   ib_la  vdd
@@ -16,8 +16,8 @@ set mos_table {
   xmi2   pfet_01v8_lvt   320 0.35 32 fold1  fb     tail
   xmn1   nfet_01v8       112 0.5  28 fold1  nfold  vss
   xmn2   nfet_01v8       112 0.5  28 fold2  nfold  vss
-  xmnc1  nfet_01v8       24  0.3  8  m1     vcn    fold1
-  xmnc2  nfet_01v8       24  0.3  8  gp     vcn    fold2
+  xmnc1  nfet_01v8       40  0.3  8  m1     vcn    fold1
+  xmnc2  nfet_01v8       40  0.3  8  gp     vcn    fold2
   xmp3   pfet_01v8_lvt   96  0.75 16 top1   m1     vdd
   xmp4   pfet_01v8_lvt   96  0.75 16 top2   m1     vdd
   xmpc3  pfet_01v8_lvt   96  0.5  16 m1     vcp    top1

@@ -7,7 +7,7 @@ xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 
 xmpf nfold ib_la vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnf nfold nfold vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 4/0.5 for the folding sinks
 xmpvcn vcn ib_la vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 l=1.2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ folding nodes near 0.18 V at tt and 0.25 V at ff_hot, where the pair needs the room at env 0.2 V
+xmnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 l=0.9 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ folding nodes near 0.18 V at tt and 0.25 V at ff_hot, where the pair needs the room at env 0.2 V
 xmnvcp vcp nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.75 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ leaves about 0.2 V across the top mirror at tt and 0.25 V at ff_hot
 
@@ -19,8 +19,8 @@ xmi2 fold1 fb tail tail sky130_fd_pr__pfet_01v8_lvt l=0.35 w=320 nf=32 ad=49.3 a
 * folding sinks and cascodes
 xmn1 fold1 nfold vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=112 nf=28 ad=17.4 as=17.4 pd=128.7 ps=128.7 $ 28 units, 55 to 85 uA left for each branch at tt; wide for 0.1 V vdsat under the pair's headroom
 xmn2 fold2 nfold vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=112 nf=28 ad=17.4 as=17.4 pd=128.7 ps=128.7
-xmnc1 m1 vcn fold1 vss sky130_fd_pr__nfet_01v8 l=0.3 w=24 nf=8 ad=4.35 as=4.35 pd=32.58 ps=32.58 $ l=0.3 for the gain under load
-xmnc2 gp vcn fold2 vss sky130_fd_pr__nfet_01v8 l=0.3 w=24 nf=8 ad=4.35 as=4.35 pd=32.58 ps=32.58
+xmnc1 m1 vcn fold1 vss sky130_fd_pr__nfet_01v8 l=0.3 w=40 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ l=0.3 for the gain under load, 40 um for the gm that the output impedance at 16 MHz needs
+xmnc2 gp vcn fold2 vss sky130_fd_pr__nfet_01v8 l=0.3 w=40 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
 
 * top mirror
 xmp3 top1 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.75 w=96 nf=16 ad=15.66 as=15.66 pd=113.22 ps=113.22 $ wide and long, saturated with its cascode in the 0.45 V that the output pmos leaves above gp at ff_hot
