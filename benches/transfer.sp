@@ -10,8 +10,9 @@ renv envsrc env 50
 cenv env 0 0.2p
 
 * idle tracking point, 24 pF only
-* the loop is broken between out and the gain network as in the stability bench, so the
-* network's 9 kohm against the output's few hundred ohm keeps voltage injection exact
+* the loop is broken between out and the gain network as in the stability bench; the
+* network's 8.6 kohm against the output's few hundred ohm keeps voltage injection within
+* a few tenths of a dB
 xlinear vdd 0 env out outs ib_la ib_hold cal sense sref linear_stage
 vprobe outs out dc 0 ac 1
 
