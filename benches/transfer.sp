@@ -48,10 +48,11 @@ let idle_error_mv = (v(out) - 2 * v(env)) * 1000
 meas dc idle_error_mv_out0p4 find idle_error_mv at=0.2
 meas dc idle_error_mv_out0p9 find idle_error_mv at=0.45
 meas dc idle_error_mv_out1p4 find idle_error_mv at=0.7
+* the sweep column is env's source, which no DC current separates from env
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata transfer_idle.dat v(env) v(out)
+wrdata transfer_idle.dat v(out)
 
 * DC loop gain at the idle point, far below the first pole
 foreach level_env 0.2 0.45 0.7
