@@ -12,10 +12,9 @@ cenv env 0 0.2p
 xlinear vdd 0 env out out ib_la ib_hold cal sense sref linear_stage
 rpa out 0 50
 
-* with assist=1 a source carries the PA's DC current, as the buck does in tracking, so the
-* stage idles at its level; the rows run without it
-.param assist=0
-iassist 0 out {assist * 2 * venv / 50}
+* the model bench sets this source to the PA's DC current, as the buck carries it in
+* tracking, so the stage idles at its level; the rows run with it at zero
+iassist 0 out dc 0
 
 .control
 set num_threads=1

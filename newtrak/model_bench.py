@@ -24,6 +24,7 @@ OFDM_RECORD = 80e-6
 OFDM_LEAD = 2e-6
 MAX_DELAY = 100e-9
 TRIANGLE = 16e6
+PA_RESISTANCE = 50.0
 
 
 def _run(deck, folder, **keywords):
@@ -38,7 +39,8 @@ def transistor_runs(folder):
         found["bandwidth"] = {}
         for name, envelope in zip(LEVEL_NAMES, LEVEL_ENVELOPES):
             run = folder / f"bandwidth_out{name}"
-            _run("benches/bandwidth.sp", run, params={"venv": envelope, "assist": 1})
+            _run("benches/bandwidth.sp", run, params={"venv": envelope},
+                 control=[f"alter iassist dc = {2 * envelope / PA_RESISTANCE:.6g}"])
             response = post.bandwidth(run)
             # the buck's share of the PA current is carried by the bench, as in tracking;
             # a stage still out of regulation has no closed-loop pole

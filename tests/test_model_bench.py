@@ -57,7 +57,7 @@ class FakeBlocks:
                            header="frequency z_real z_imag", comments="")
         if deck == "benches/bandwidth.sp":
             envelope = params["venv"]
-            assert params.get("assist") == 1
+            assert control == [f"alter iassist dc = {2 * envelope / 50:.6g}"]
             self.bandwidth_levels.append(envelope)
             frequency = np.logspace(4, 9, 501)
             response = self.gains.get(envelope, 2.0) / (1 + 1j * frequency / POLES[envelope])
