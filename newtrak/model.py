@@ -23,6 +23,8 @@ import numpy as np
 LEVELS = (0.4, 0.9, 1.4)
 TRIM_BITS = 5
 MID_SCALE = 16
+CLASS_B_MARGIN = 1.1
+CLASS_B_IQ = 1e-9
 TRANSFER_SANITY = 0.1
 
 
@@ -191,10 +193,15 @@ def fit_classab(supply_step, amplitude):
     def mismatch(iq):
         return float(np.mean(classab_excess(ramp, iq))) - supply_step
 
-    if not 0 < supply_step < amplitude / 4:
+    class_b = amplitude / 4
+    if not 0 < supply_step < CLASS_B_MARGIN * class_b:
         raise ParameterError(f"a supply step of {supply_step * 1e3:.3g} mA for "
                              f"+-{amplitude * 1e3:.3g} mA lies outside the class-AB law")
-    return brentq(mismatch, 1e-9, 10 * amplitude, xtol=1e-9)
+    # a stage that draws the whole positive half, or a few percent more from its other
+    # branches, is taken as class B
+    if supply_step >= class_b * (1 - 1e-6):
+        return CLASS_B_IQ
+    return brentq(mismatch, CLASS_B_IQ, 10 * amplitude, xtol=1e-9)
 
 
 def impedance(params, frequency):

@@ -120,7 +120,15 @@ def test_classab_fit_returns_the_law_it_was_given():
     step = float(np.mean(model.classab_excess(np.linspace(-8e-3, 8e-3, 2001), 0.8e-3)))
     assert model.fit_classab(step, 8e-3) == pytest.approx(0.8e-3, rel=1e-4)
     with pytest.raises(model.ParameterError):
-        model.fit_classab(2.1e-3, 8e-3)
+        model.fit_classab(2.3e-3, 8e-3)
+    with pytest.raises(model.ParameterError):
+        model.fit_classab(-0.1e-3, 8e-3)
+
+
+def test_classab_fit_takes_a_step_at_the_class_b_bound_as_class_b():
+    assert model.fit_classab(2.0e-3, 8e-3) == model.CLASS_B_IQ
+    assert model.fit_classab(2.1e-3, 8e-3) == model.CLASS_B_IQ
+    assert model.fit_classab(1.9e-3, 8e-3) > 10 * model.CLASS_B_IQ
 
 
 def test_ramp_current_through_an_inductive_output_gives_l_times_slope():

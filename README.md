@@ -59,15 +59,18 @@ carry the PA's 28 mA there, and the bandwidth rows are taken at 0.4 and 0.9 V.
 
 The folded cascode drives the output PMOS gate `gp` alone. The output NMOS gate `gn` is
 quasi-floating: a 2 pF MIM capacitor couples it to `gp`, so both gates move together above about
-0.5 MHz, and 135 kohm of res_high_po holds its mean at the gate of four hold fingers of the
-output NMOS. The hold fingers carry 4/30 of the quiescent current, copied from `ib_hold`, with
+0.5 MHz, and res_high_po of 148 kohm at tt (155 kohm as drawn, 133 to 176 kohm over the
+corners) holds its mean at the gate of four hold fingers of the output NMOS, a time constant of
+about 0.3 us. The hold fingers carry 4/30 of the quiescent current, copied from `ib_hold`, with
 their drains brought to within about 0.1 V of out by a follower and a PMOS in weak inversion, so
 drain-induced threshold shift moves them as it moves the output NMOS. The stage therefore idles
 at about 1.6 mA at tt (1.3 to 2.2 mA over the corners), and the PMOS carries the quiescent
 current plus the stage's mean output current, which the buck and the trim keep near zero. The
 DC sink capacity is the quiescent current. Larger sinks reach the NMOS only through the coupling capacitor, for times
-short against the hold's 0.3 us time constant, which covers the PA capacitance, the inductor's
-ripple and the handover from calibration. While no current flows in `ib_hold` (en low) `gp` is
+short against the hold's time constant, which covers the PA capacitance, the inductor's ripple
+and the handover from calibration. The hold fingers, the PMOS that lifts their drains and the
+hold node's 0.8 pF form a servo of their own, whose loop gain the `hold` bench takes by double
+injection at the hold node. While no current flows in `ib_hold` (en low) `gp` is
 pulled to vdd and `gn` to vss. The technique is the quasi-floating-gate class-AB stage described
 by Lopez-Martin, Ramirez-Angulo, Carvajal and others ("Design of Two-Stage Class AB CMOS Buffers:
 A Systematic Approach", ETRI Journal).
@@ -75,20 +78,31 @@ A Systematic Approach", ETRI Journal).
 The comparator has one pfet_01v8_lvt pair, its n-well on the common source, behind matched
 res_high_po dividers of 0.5 on sense and sref, so the pair sees 0.2 to 0.7 V over the whole
 output range and its offset does not move from one pair to another. A folded cascode and a
-second stage whose pull-down copies a replica at the mirror's gate make it resolve in about 2 ns
-on a 4 mV/ns ramp. The trim DAC and the hysteresis enter as currents at the low taps of the
-dividers. The trim step is 1.6 mV at sense (plus or minus 24 mV of range), not 1 mV, because the
+second stage whose pull-down copies a replica at the mirror's gate make it resolve in 0.8 to
+1.8 ns on a 4 mV/ns ramp. The second stage is small (2.1/0.35 um), because its gate loads the
+folded cascode's output, and its pull-down's width sets the window's centre. The trim DAC and
+the hysteresis enter as currents at the low taps of the dividers. The trim step is 1.6 mV at sense (plus or minus 24 mV of range), not 1 mV, because the
 pair, sinks and mirror that still resolve in under 3 ns leave about 10 mV sigma of untrimmed
 offset at sense, which a 15 mV range would not cover. Ten units of hysteresis current give a
-window of 32 mV at sense. At the ripple's frequency both output devices and their replicas move,
-so the sense gain is about 10 mV/mA against 5.8 mV/mA at DC, and the window is about 3 mA of
-linear-stage current, to which the 4 ns of comparator and power-stage delay add about as much
-again. A 60 mV window, the first choice, switched at about 16 MHz but left the model's tracking
+window of 32 mV at sense. The sense gain is about 10 mV/mA at DC and at the ripple's frequency
+alike, so the window is about 3 mA of linear-stage current, to which the loop delay adds the
+inductor's slope times the delay on each edge. A 60 mV window, the first choice, switched at about 16 MHz but left the model's tracking
 error on the OFDM-like envelope at 30.7 mV at ss_hot (doc/attempts.rst).
 
 The input pair is fed from the bias block's constant-gm loop alone, so its weak-inversion gm
 moves less from cold to hot than a current with the threshold branch in it. Miller compensation
-is 2.3 pF from `gp` through 0.6 kohm to out.
+is 2.3 pF from `gp` through 0.74 kohm (the kit's value of the drawn res_high_po at tt) to out. At
+ff_hot the output PMOS needs only about 0.45 V of gate drive at out 0.4 V, so the folded
+cascode's top mirror (96/0.75 um) and cascodes (96/0.5 um) are sized to stay in saturation in
+that room, which holds the DC loop gain at 45.8 dB or more at every corner and level.
+
+The loop delay from the comparator's input to lx sets how far the ripple overshoots the window,
+and its two edges set the mean linear-stage current in tracking. lx rises only when the high
+side turns on, after the low side has turned off and the dead time has passed, so that edge is
+the slow one. Each dead-time delay charges a MOS gate from ib_drv and ends at a
+threshold-referenced trip, which shortens it at the slow corners where the logic is slower,
+and the drivers are skewed for a fast high-side turn-on and low-side turn-off. Both edges stay
+under 3.4 ns and within 0.9 ns of each other at the eleven corners (see the block figures).
 
 ## Results
 
@@ -147,6 +161,16 @@ phase margin and on the OFDM tracking row, and `doc/design_review.rst` the revie
 
 Both plots come from the sine bench of that run (extracted linear stage), made by
 `python3 -m newtrak.plot` (`make sim CORNER=...` makes them again).
+
+### Processor time
+
+CI must end within 30 minutes on 8 cores and within 240 processor-minutes, so that a 2-core
+machine still ends inside CI's 120 minutes. The table is made from the run folders of the whole
+run named in it. A bench's figure is the sum of its runs, each on one thread, and the totals are
+each configuration's user and system time.
+
+<!-- cpu:begin -->
+<!-- cpu:end -->
 
 ### Calibration logic
 
@@ -363,9 +387,12 @@ sampled on the falling edge.
     make corners   # block benches at the five and the six crossed corners, into the table above
     make flow      # the calibration logic through the OpenROAD flow, into build/flow
     make datasheet # doc/datasheet.rst's tables and curves from the last signoff run of both configurations
-    make test      # logic library, kit netlists, layout, pytest, then signoff run on every configuration
+    make test      # venv, logic library, kit netlists, layout, pytest, then signoff run on every configuration
 
-`make datasheet RUN="..."` names the run in the tables and the curves.
+`make datasheet RUN="..."` names the run in the tables and the curves. `make signoff` runs the
+configurations side by side, signoff/newtrak.toml on all cores but two, and leaves each one's log
+and time in build/signoff, from which `python3 scripts/cpu_table.py "RUN"` writes the
+processor-time table below.
 `make sim CORNER=ss_hot` runs another corner. Single benches run with
 `signoff sim signoff/newtrak.toml BENCH --corner tt`. The zout bench reads device currents by
 name and needs `--schematic`. `make layout-png` renders doc/figures/linear_stage_layout.png
@@ -386,5 +413,6 @@ from the GDS with the klayout module of `$PYTHON_EXE`.
 - Python 3.11 with numpy, scipy, matplotlib and pytest, pinned in requirements.txt. Every package
   that the project names is served by PyPI here.
 
-`.ci/run` installs the Python packages into build/venv, prints signoff/pending and calls
-`make test`.
+`make` sets up build/venv from requirements.txt before anything that needs Python, so `make sim`
+and `make test` work on a fresh clone. `.ci/run` installs the Debian packages (make, g++,
+python3-venv, time), prints signoff/pending and calls `make test`.
