@@ -45,7 +45,7 @@ xo1 ib_la nc vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 * its weak-inversion input pair then keeps nearly the same gm from cold to hot
 xp4 nc gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=13.92 as=13.92 pd=87.16 ps=87.16 $ 4 copies, about 10 uA at tt
 xnc nc nc vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo2 ib_hold nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xo2 ib_hold nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 9 units of 2 um against 8, more gm2 at ss_hot for 2.54 mA in the output pmos at ff_hot
 xo3 ib_comp nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo4 ib_drv nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
