@@ -96,3 +96,88 @@ configuration that lists it with the four cells of ``signoff/newtrak.toml``.
 
 The margin at ss_hot is 0.9 mV. A larger one needs the output stage's gm, which the efficiency
 row at ff_hot bounds.
+
+Loop delay on each edge
+-----------------------
+
+The loop delay, from the comparator's input to lx, is budgeted at 4 ns on each edge at every
+corner with the two edges within 1 ns. It was 4.45 ns rising and 3.08 ns falling at ss_hot, and
+3.7 and 2.6 ns at tt, because lx rises only when the high side turns on, after the low side has
+turned off and the dead time has passed. The figures are the comparator's delay on its 4 mV/ns
+ramp plus the power stage's delay on the same edge, from the ``comparator`` and ``deadtime``
+benches on the schematics. The design runs were hand-made decks of the power stage alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Attempt
+     - What was tried
+     - Figure
+     - Run
+   * - 1
+     - Low-to-high dead time from a detector that trips low, with and without its capacitor.
+     - 2.67 and 1.42 ns at ss_cold, 1.40 and 0.79 ns at ff_cold (the second under the 1 ns
+       floor).
+     - Power-stage decks at ss_cold and ff_cold.
+   * - 2
+     - Each delay on a MOS gate capacitor with a threshold-referenced trip (lvt PMOS against an
+       NMOS), lvt PMOS in the low-side sense inverter, drivers skewed for a fast high-side
+       turn-on and low-side turn-off, a wide PMOS on cmpb in the low-side gate.
+     - Dead times 1.07 to 1.91 ns at the five corners. Power stage rising 1.48 ns and falling
+       0.67 ns at tt, 1.76 and 0.93 ns at ss_hot.
+     - ``deadtime`` at the five corners.
+   * - 3
+     - The comparator's second stage at 2.1/0.35 um with its pull-down at 1.54 um (a larger one
+       loads o1 and was slower), and a narrow PMOS on cmp in the high-side gate, which delays
+       the falling edge by about 0.19 ns at ss_cold.
+     - Rising at most 3.34 ns and falling at most 2.79 ns at the eleven corners, edges within
+       0.90 ns (ss_cold). At ss_hot the two edges add up to 5.59 ns against 7.55 ns before.
+     - ``comparator`` and ``deadtime`` at the five and the six crossed corners.
+
+The third attempt meets the budget. The comparator's supply current rose to 0.36 mA at ff_cold
+against its 0.3 mA budget (0.34 mA before), which stands in ``signoff/pending``.
+
+DC loop gain at ff_hot
+----------------------
+
+At ff_hot the DC loop gain was 28.0, 37.4 and 41.9 dB at out 0.4, 0.9 and 1.4 V, against the
+45 dB budget, because the top mirror and its cascodes ran into triode (see
+``doc/failures.rst``). The figures below are at ff_hot and out 0.4 V on the schematic, from an
+operating-point deck of the linear stage, unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Attempt
+     - What was tried
+     - Figure
+     - Run
+   * - 1
+     - Top mirror 48/0.5 um, cascodes 36/0.35 um, the old cascode bias.
+     - 33.5 dB, cascodes in triode.
+     - Operating-point deck.
+   * - 2
+     - Mirror 64/0.5 um, cascodes 64/0.35 um, cascode bias diode at L = 0.5 um; then the mirror at
+       L = 1 um and cascodes 96/0.5 um.
+     - 36.7 dB, then 39.0 dB.
+     - Operating-point deck.
+   * - 3
+     - Folding sinks cut to 28 units, the folding bias diode at L = 1.2 um, cascode bias at
+       L = 0.75 um.
+     - 47.1 dB, but 53.3 degrees of phase margin at ff_cold once extracted, and with the mirror at
+       96/0.75 um the tt sine error rose to 20.74 mV, because the smaller branch current cut the
+       gain at 16 MHz.
+     - ``stability`` and ``sine`` on the extracted stage.
+   * - 4
+     - Sinks at 28 units with the NMOS cascodes widened to 40/0.3 um for the gain at 16 MHz,
+       the folding bias diode at L = 0.9 um, mirror 96/0.75 um, cascodes 96/0.5 um. With the
+       sinks back at 30 units the loop gain had been 42.8 to 45.2 dB.
+     - 45.8 dB at ff_hot and 0.4 V, at least 55.3 dB elsewhere at ff_hot, at least 57.7 dB at
+       the other corners, extracted. Phase margin 55.1 degrees at worst (ff_hot, 0.9 V).
+     - ``transfer`` and ``stability`` at the eleven corners, extracted.
+
+The fourth attempt meets the budget, with 0.8 dB of margin at ff_hot. Its phase margin is 6 to 14
+degrees lower than before and just over the 55-degree budget, and the tt sine error rose from
+19.58 to 20.49 mV, which is still inside the 30 mV limit.

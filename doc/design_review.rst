@@ -202,3 +202,130 @@ The current sense no longer takes a bias current. The bias block's second output
 that parks the output stage while the bias is off. The comparator's trim step is 1.6 mV at sense
 instead of 1 mV, because its untrimmed offset is about 10 mV sigma. These changes have not been
 reviewed.
+
+Review of the whole specification as built
+-------------------------------------------
+
+With every row met and both configurations at SIGNOFF PASS, the landed design was read by one
+reviewer who had no part in it (netlists, benches, the layout script, the model and the run
+folders of a clean-clone CI run), and the plan for drawing the comparator, power stage and bias by
+another. Both worked by reading and hand calculation. DR-21 to DR-27 are faults in the landed
+design, DR-28 to DR-33 faults in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-21
+     - serious
+     - The zout bench took the DC sense gain from an operating point with 1 mA forced into out,
+       which converged to a state no transient reaches (out 2.28 V, gn 0.04 V at tt), and
+       printed 5.7 mV/mA against about 10 at 16 MHz. The model's centre law divided by it.
+     - The DC gain comes from operating points that source 0 and 2 mA, each checked to lie
+       within 10 mV of 2 env (the bench quits otherwise), and out is printed beside it.
+     - ``zout`` at every corner (``make corners``) and inside the ``model`` bench.
+   * - DR-22
+     - serious
+     - At ff_hot the DC loop gain was 28 to 42 dB against 50 to 62 at the other corners, and on
+       the sine out sat 13 mV above 2 env at the bottom.
+     - The top mirror and its cascodes were in triode in the 0.45 V that gp leaves below vdd at
+       ff_hot. They are larger and biased for that room, and the NMOS cascodes wider (see
+       ``doc/failures.rst`` and ``doc/attempts.rst``). The loop gain is at least 45.8 dB and the
+       idle error at most 2.7 mV at every corner and level, extracted.
+     - ``transfer`` (idle_error_mv, loop_gain_db at 0.4, 0.9 and 1.4 V, no DC load) at every
+       corner in ``make corners``; the model takes the idle transfer table.
+   * - DR-23
+     - minor
+     - The hold servo (hold fingers, the PMOS that lifts their drains, the hold node's capacitor)
+       is a feedback loop that no bench showed.
+     - No change. The hold bench moves the hold fingers' gates onto a net of their own and takes
+       the loop gain by double injection, because both sides of the hold node are of high
+       impedance. It gives at least 55.9 degrees at every corner and level, extracted.
+     - ``hold`` at every corner in ``make corners``.
+   * - DR-24
+     - minor
+     - The start-up bench settled and bounded ib_la alone, so a threshold loop that never
+       started passed with ib_la at a wrong value.
+     - Each of the four outputs must settle and end inside its bounds (5 to 20 uA for ib_la,
+       6 to 18 uA for ib_hold, 6 to 16 uA for ib_comp and ib_drv, the corners' spread with
+       about 30 % margin); settle_us is the latest of the four, or the whole record where one
+       is out of bounds.
+     - ``startup`` (bias_startup); the fault ``tests/faults/threshold_kick.patch``, which the old
+       bench passed with ib_la at 160 to 270 uA.
+   * - DR-25
+     - minor
+     - gm2 was computed from device parameters, and the 10-seed Iq check read the NMOS, which
+       the hold pins.
+     - gm2 from the 16 MHz impedance (the current the 24 pF does not take, over v(gp)), and the
+       idle current read on the PMOS, bounded at 2.9 mA on 10 seeds at ff_hot.
+     - ``zout`` in ``make corners``, with 10 seeds at ss_hot and ff_hot.
+   * - DR-26
+     - minor
+     - The model's search took the sense offset with the replicas connected, and the body
+       diode's drop was fixed at 0.7 V.
+     - The search uses the sense offset with cal high from the zout bench, and the diode's drop
+       is read from the deadtime bench at the corner.
+     - ``tests/test_model.py``; the ``model`` bench.
+   * - DR-27
+     - minor
+     - Budgets of the plan that are missed did not stand in the pending list, and two size
+       comments gave resistor values below the kit's.
+     - Every missed budget has a row in ``signoff/pending`` with its figure; the comments give
+       the kit's values.
+     - ``signoff/pending`` as CI prints it.
+   * - DR-28
+     - serious
+     - The mean linear-stage current in tracking is the trimmed centre plus half the difference
+       of the overshoots past the two window edges, slope times loop delay on each. With the
+       power stage's rising delay at 1.84 ns against 0.47 ns falling it reached +1.47 mA at
+       ss_hot and out 1.4 V, and the search and the trim triangle do not see it.
+     - The loop delay is budgeted at 4 ns on each edge with the edges within 1 ns, and the mean
+       current in tracking is measured at 0.4, 0.9 and 1.4 V against plus or minus Iq/2.
+       Both edges are now under 3.4 ns and within 0.9 ns of each other at the eleven corners.
+     - ``comparator`` and ``deadtime`` at every corner (``make corners``, loop delay table);
+       ``sine``, which holds env at 0.2, 0.45 and 0.7 V after the sine and prints the mean
+       (tracking_mean_current); the misses stand in ``signoff/pending``.
+   * - DR-29
+     - serious
+     - No hold law on res_high_po gives 45 mS of gm2 at ss_hot with at most 2.3 mA at ff_hot,
+       and the OFDM row loses about 1 mV for each ns of loop delay at ss_hot, with 0.9 mV of
+       margin.
+     - gm2 of 45 mS stays a budget in ``signoff/pending``, the PMOS's idle current at ff_hot is
+       bounded by the efficiency at 57 % (about 2.9 mA), and the margin is won first from the
+       loop delay.
+     - ``model`` at every corner; ``zout``; ``doc/attempts.rst``.
+   * - DR-30
+     - serious
+     - The locked rows planned for the drawn comparator, power stage and bias barely move when
+       their layouts go wrong.
+     - Each drawn block's configuration also bounds the block's own extracted figures, and each
+       new cell carries a layout fault that one of them catches.
+     - Not covered yet: the comparator, power stage and bias are not drawn.
+   * - DR-31
+     - serious
+     - Three more configurations and the feed-mirror fault's five model benches would take CI
+       well past 30 minutes.
+     - The trim bench's mid-scale pass skips the search, the configurations run side by side
+       under one limit on cores, and the feed-mirror fault is caught by a row of the project's
+       own that holds the OFDM figure at ss_hot alone. The README keeps a table of
+       processor-minutes by configuration and bench.
+     - The whole CI run, timed (README).
+   * - DR-32
+     - serious
+     - The power stage's switches leave no room for strap resistance, and the planned guard
+       rings collect the wrong carriers.
+     - Switches for about 1.35 and 0.9 ohm at ss_hot, straps on met3 to met5 with their
+       resistance estimated by hand, and an n-well ring to vdd outside a p+ ring around the NMOS
+       and lx.
+     - Not covered yet: the power stage is not drawn.
+   * - DR-33
+     - minor
+     - The comparator's divider resistors are 1.5 um wide, which Magic's res_high_po generator
+       does not draw, and LVS does not compare resistor bodies.
+     - 1.41 um in the schematic and the layout.
+     - Not covered yet: the comparator is not drawn.

@@ -277,3 +277,90 @@ edge at all. Its slow stretches started at plus and minus 20 mV, inside which a 
 edges lay, so a narrower window's upper edge was passed before the stretch began and read at its
 first point (20.03 mV). The stretches now start at plus and minus 5 mV and rise at 0.05 mV/ns,
 and the bench gives 31.7 mV for 10 units at tt.
+
+Top mirror in triode at ff_hot
+------------------------------
+
+At ff_hot the folded cascode's DC loop gain was 28 to 42 dB against 50 to 62 dB at the other
+corners, and out sat up to 20 mV above 2 env with no DC load. The output PMOS needs only 0.445 V
+of gate drive there at out 0.4 V, so gp sits 0.445 V below vdd, and the top mirror and its
+cascodes, carrying 1.4 times their tt current, could not fit in it: xmpc4 was 0.21 V into
+triode and xmp3 and xmp4 0.24 to 0.34 V. The gain at gp fell to about 8 kohm on the mirror side.
+The mirror is now 96/0.75 um and its cascodes 96/0.5 um, with the cascode bias diode at
+L = 0.75 um, and the NMOS cascodes are 40 um wide with the folding bias diode at L = 0.9 um. On the
+extracted stage the transfer bench gives at least 45.8 dB of loop gain and at most 2.7 mV of
+idle error at the five corners and three levels (49.3 dB and 4.2 mV at the crossed corners). A longer mirror (L = 1 um, 128 um) gave more DC gain but cost 8.6 degrees of
+phase margin once extracted, and sinks cut from 30 to 28 units raised the DC gain but lowered the
+gain at 16 MHz, so both were dropped.
+
+Sense gain from a false operating point
+---------------------------------------
+
+The zout bench took the DC sense gain from operating points with 1 mA sourced and 1 mA forced
+into out. The second converged to a state that no transient reaches (out 2.28 V, gn 0.04 V at
+tt), and the bench printed 5.7 mV/mA against about 10 mV/mA at 16 MHz. The gain now comes from
+points that source 0 and 2 mA, each checked to be within 10 mV of 2 env, and the bench quits
+otherwise. It gives 9.6 mV/mA at tt and out 0.9 V, within 10 % of the 16 MHz gain at every
+corner and level.
+
+Start-up bench blind to the threshold loop
+------------------------------------------
+
+The startup bench settled and bounded ib_la alone. A copy of the bias with the threshold loop's
+kick on the wrong node never starts that loop on a 1 us ramp, so the kick holds gp low and ib_la
+settles within 0.07 us at 160 to 270 uA, which the bench passed. Every output must now settle
+and end inside its bounds. The first edit printed its figures as ``i_la""_ua``, because ngspice
+keeps the quotes of a joined name, so each name now ends with the output's name.
+
+Bandwidth at 1.4 V out of regulation
+------------------------------------
+
+The model takes its closed-loop pole at each level. At ss_cold and ss_hot the bandwidth bench at
+env 0.7 V asks the stage for the PA's 28 mA from 1.62 V, which its PMOS cannot give, and the
+gain at 10 kHz was 0.39 and 0.44. The f3db read from such a run is no closed-loop figure, so the
+model bench now fails on a run whose gain is more than 5 % off 2. Its bandwidth runs carry the
+PA's DC current with a source on out, as the buck does in tracking, and the rows' runs do not.
+
+Mean current with the high side held on
+---------------------------------------
+
+The first tracking run at ss_hot failed with no whole switching cycle at out 1.4 V. From 1.62 V
+the high side stays on there (lx at 1.583 V), the inductor settles at 26.5 mA against the PA's
+28 mA, and the stage carries the rest as a steady current. Where lx does not switch, the mean is
+now taken over the whole window.
+
+Sine bench time-out with the holds
+----------------------------------
+
+With 2.5 us holds after the sine the bench switched for twice as long, and the first run at
+ff_cold passed the 20-minute time-out (1125 s of processor time). The holds are now 1.8 us, of
+which the first 1 us is left for settling, and the bench's time-out is 30 minutes.
+
+Idle table with three columns
+-----------------------------
+
+``wrdata transfer_idle.dat v(env) v(out)`` with ``wr_singlescale`` writes the sweep as a column
+of its own, so the model read env from the sweep and out from v(env). The deck now writes v(out)
+alone beside the sweep, which equals env because no DC current flows in the envelope's source
+resistance.
+
+Dead time spread over the corners
+---------------------------------
+
+Bringing the rising loop delay under 4 ns needed the low-to-high dead time near 1 ns at ff and
+under 1.5 ns at ss, but the current-starved delays spread 2.2 times. Three causes added up: ib_drv
+is about 8.6 uA at ss against 12.2 uA at ff, the MIM capacitors are at their high corner at ss,
+and at ss_cold with 1.62 V the detector inverter has vtn + |vtp| near vdd and took 0.53 ns on the
+slow ramp. Each delay now charges a MOS gate, whose capacitance falls once the node passes a
+threshold, and ends at a threshold-referenced trip (an lvt PMOS against an NMOS), so the delay
+shrinks where thresholds are high and the supply low. Widening every PMOS of the low-side gate
+to 3 um on the way pushed the high-to-low dead time at ss_cold to 2.56 ns, over its 2.5 ns, so
+only the PMOS on cmpb is wide.
+
+Comparator slower with a larger second stage
+--------------------------------------------
+
+Doubling the comparator's second stage to speed it up gave 2.50 and 3.61 ns at ss_hot against
+1.92 and 2.41 ns, because the gate of xq loads o1, the folded cascode's high-impedance node. The
+second stage is now smaller (2.1/0.35 um) and 1.34 and 1.49 ns. Its pull-down at 1.3 um moved
+the window's centre to -3.65 mV at ss_hot, so it is 1.54 um (-0.08 mV).
