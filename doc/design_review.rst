@@ -235,8 +235,8 @@ design, DR-28 to DR-33 faults in the plan.
        the sine out sat 13 mV above 2 env at the bottom.
      - The top mirror and its cascodes were in triode in the 0.45 V that gp leaves below vdd at
        ff_hot. They are larger and biased for that room, and the NMOS cascodes wider (see
-       ``doc/failures.rst`` and ``doc/attempts.rst``). The loop gain is at least 45.8 dB and the
-       idle error at most 2.7 mV at every corner and level, extracted.
+       ``doc/failures.rst`` and ``doc/attempts.rst``). The loop gain is at least 46.5 dB and the
+       idle error at most 2.8 mV at every corner and level (schematic; 45.8 dB extracted).
      - ``transfer`` (idle_error_mv, loop_gain_db at 0.4, 0.9 and 1.4 V, no DC load) at every
        corner in ``make corners``; the model takes the idle transfer table.
    * - DR-23
@@ -245,7 +245,7 @@ design, DR-28 to DR-33 faults in the plan.
        is a feedback loop that no bench showed.
      - No change. The hold bench moves the hold fingers' gates onto a net of their own and takes
        the loop gain by double injection, because both sides of the hold node are of high
-       impedance. It gives at least 55.9 degrees at every corner and level, extracted.
+       impedance. It gives at least 58.3 degrees at the eleven corners and three levels (schematic).
      - ``hold`` at every corner in ``make corners``.
    * - DR-24
      - minor

@@ -108,7 +108,8 @@ def parse(folder):
     """Map (bench, corner) to the figures its runs printed, or to why a run gave none.
 
     Each run folder is CORNER or CORNER_NAME_VALUE (a swept parameter); the figures are the
-    `name = value` lines of its run.log and post.log, the last one of a name winning.
+    `name = value` lines of its run.log (command.log for a command bench) and post.log,
+    the last one of a name winning.
     """
     runs = {}
     for bench in COLUMNS:
@@ -122,8 +123,9 @@ def parse(folder):
             if suffix:
                 name, _, value = suffix[1:].rpartition("_")
                 at = f"@{name}={value}"
-            log = run / "run.log"
-            if not log.is_file():
+            log = next((run / name for name in ("run.log", "command.log")
+                        if (run / name).is_file()), None)
+            if log is None:
                 runs[(bench, corner)] = "no run.log"
                 continue
             text = log.read_text(errors="replace")
