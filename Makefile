@@ -74,17 +74,16 @@ datasheet: venv
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, newtrak on all cores but two and each other one on one
-# of those two, so that its fault phase does not leave the machine idle
+# the configurations run side by side under one limit on cores: each block's own one on a
+# core, newtrak on the rest, so that newtrak's fault phase does not leave the machine idle
 signoff: build layout extract
 	@mkdir -p build/signoff
 	@others=$$(( $(words $(CONFIGS)) - 1 )); \
-	spare=$$(( $(CORES) > 4 ? 2 : 1 )); \
 	pids=""; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		if [ $$name = newtrak ]; then jobs=$$(( $(CORES) - spare > 1 ? $(CORES) - spare : 1 )); \
-		else jobs=$$(( spare / others > 1 ? spare / others : 1 )); fi; \
+		if [ $$name = newtrak ]; then jobs=$$(( $(CORES) - others > 1 ? $(CORES) - others : 1 )); \
+		else jobs=1; fi; \
 		echo "signoff run -j $$jobs $$config"; \
 		/usr/bin/time -o build/signoff/$$name.time -f "$$name: %e s, %U s user, %S s system" \
 			signoff run -j $$jobs $$config > build/signoff/$$name.log 2>&1 & \

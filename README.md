@@ -426,7 +426,7 @@ sampled on the falling edge.
     make test      # venv, logic library, kit netlists, layout, pytest, then signoff run on every configuration
 
 `make datasheet RUN="..."` names the run in the tables and the curves. `make signoff` runs the
-configurations side by side, signoff/newtrak.toml on all cores but two, and leaves each one's log
+configurations side by side, each block's own on one core and signoff/newtrak.toml on the rest, and leaves each one's log
 and time in build/signoff, from which `python3 scripts/cpu_table.py "RUN"` writes the
 processor-time table below.
 `make sim CORNER=ss_hot` runs another corner. Single benches run with
