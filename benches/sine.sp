@@ -6,11 +6,8 @@ newtrak sine: calibration at 0.45 V, then a 1 MHz sine from 0.4 to 1.4 V out
 .include spice/newtrak.spice
 .include benches/power_up.spice
 
-* envelope held at 0.45 V until after ready, then the sine, then held at 0.2, 0.45 and 0.7 V
-* for 1.8 us each; the second sine cancels the first from 22 us
-venv envsrc stop sin(0.45 0.25 1meg 18u)
-vstop stop hold sin(0 -0.25 1meg 22u)
-vhold hold 0 pwl(0 0 22u 0 22.02u -0.25 23.8u -0.25 23.82u 0 25.6u 0 25.62u 0.25)
+* envelope held at 0.45 V until after ready, then the sine
+venv envsrc 0 sin(0.45 0.25 1meg 18u)
 renv envsrc env 50
 cenv env 0 0.2p
 
@@ -27,8 +24,8 @@ cpa pa 0 24p
 
 .control
 set num_threads=1
-save v(env) v(out) v(vdd) i(vsupply) i(vload) v(ready) i(linductor) v(lx)
-tran 0.2n 27.4u 0 1n uic
+save v(env) v(out) v(vdd) i(vsupply) i(vload) v(ready)
+tran 0.2n 22u 0 1n uic
 meas tran ready_us when v(ready)=0.9 rise=1
 if ready_us > 17.9u
   echo "sine: ready after the sine started"
@@ -40,6 +37,5 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata sine.dat v(env) v(out) v(vdd) isupply iload
-wrdata hold.dat v(env) iload i(linductor) v(lx) v(vdd)
 .endc
 .end

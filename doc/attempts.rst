@@ -181,3 +181,41 @@ operating-point deck of the linear stage, unless stated.
 The fourth attempt meets the budget, with 0.8 dB of margin at ff_hot. Its phase margin is 6 to 14
 degrees lower than before and just over the 55-degree budget, and the tt sine error rose from
 19.58 to 20.49 mV, which is still inside the 30 mV limit.
+
+Margin on the OFDM row
+----------------------
+
+The plan asks the model's OFDM tracking error to be at most 25 mV at every corner (the row's
+limit is 28 mV), so that drawing the other blocks does not eat the margin. It was 27.1 mV at
+ss_hot. The model is about 1.6 mV lower for 2 ns less loop delay at ss_hot and about 4 mV lower
+for an output impedance 0.8 times as large, from the model run on the parameters of one ss_hot
+model bench with only those parameters changed. The runs below are the ``model`` bench at
+ss_hot with ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Attempt
+     - What was tried
+     - Figure
+     - Run
+   * - 1
+     - The shorter and more equal loop delay (see Loop delay on each edge).
+     - 24.9 mV at ss_hot with the earlier model and linear stage. With the model's mends (the
+       static transfer and a pole at each level, the search with the replicas dumped, the
+       diode's drop at the corner) and the ff_hot loop-gain fix it is 25.6 mV.
+     - ``model`` at ss_hot, before and after merging those changes.
+   * - 2
+     - ib_hold raised by 1/8 (the bias's output mirror at 9 units against 8), so the output
+       PMOS idles at 2.54 mA at ff_hot, under the 2.9 mA that 57 % efficiency there allows.
+       A raise of 1/4 was tried on the sine at ff_hot first and gave 56.8 %.
+     - 24.1 mV at ss_hot, and 57.6 % on the sine at ff_hot.
+     - ``model`` at ss_hot and ``sine`` at ff_hot.
+
+The second attempt meets the margin at ss_hot. The figures at every corner are those of the
+whole CI run in the README. A raise of the amplifier's feed current (ib_la) by 1/4 was also
+tried on zout and stability alone. It took L_eq at ss_hot down by about 11 %, but lowered the phase
+margin at ff_cold and out 0.4 V from 61.9 to 56.1 degrees on the stage before the ff_hot
+loop-gain fix. After that fix the worst margin is already near the 55-degree budget, so it was
+not taken.

@@ -489,16 +489,22 @@ Behavioural model
 -----------------
 
 The model runs on any envelope and returns the output, the supply current and the linear
-stage's current. The linear amplifier is a gain-of-2 stage with one closed-loop pole at the
-measured bandwidth and the measured slew rates. Its own output current moves the output
+stage's current. The linear amplifier follows the static transfer that the transfer bench measures with no DC
+load, with one closed-loop pole at each of out 0.4, 0.9 and 1.4 V (the bandwidth bench with
+the PA's DC current carried by a source on out, as the buck carries it in tracking) and the
+measured slew rates. Its own output current moves the output
 through the closed-loop output impedance that the zout bench measures from 1 MHz to 1 GHz at
 out 0.4, 0.9 and 1.4 V, in parallel with the PA's resistance. The current sense has its DC gain for the mean current and
 its 16 MHz gain for the window. The comparator has the measured window, centre at mid-scale code,
-trim step and delays, and the model runs the logic's search on it. The power stage has its
-delays, dead times (with the body diode conducting), switch resistances and drive energy a cycle.
+trim step and delays, and the model runs the logic's search on it with the sense's offset
+taken with cal high, as the circuit sees it while the replicas are dumped. The power stage has
+its delays, dead times (with the body diode conducting at the drop the deadtime bench measures
+at the corner), switch resistances and drive energy a cycle.
 The supply current is the quiescent current of the idle bench, the high-side switch's current and
 the linear stage's PMOS current above idle, which follows the class-AB law
 (i + sqrt(i^2 + 4 I_ab^2)) / 2 - I_ab with I_ab fitted to a 16 MHz triangle of output current.
+A stage whose supply rises by the triangle's whole positive half, or up to 10 % more, is taken as
+class B.
 
 The OFDM-like envelope (newtrak/envelopes.py) is the magnitude of a QPSK multicarrier signal
 occupying plus or minus 2.5 MHz, clipped and band-limited to 5 MHz over a fixed number of rounds
@@ -524,6 +530,9 @@ Limitations
 - In linear-only mode at 1.62 V the output PMOS gives 19.6 to 25 mA at 1.4 V out against the PA's
   28 mA, so the static error there is 70 to 139 mV. Tracking is not affected, because the buck
   carries the DC current.
+- In tracking at 1.4 V out from 1.62 V the high side stays on and the inductor's series
+  resistance holds its current about 1.5 mA under the PA's 28 mA, so the linear stage carries
+  that as a steady current, more than half its quiescent current.
 - The DC sink capacity of the linear stage is its quiescent current. Larger sinks are served only
   for times short against 0.3 us.
 - The trim step is 1.6 mV at sense, and the search can end within one code of the range at

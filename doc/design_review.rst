@@ -288,8 +288,8 @@ design, DR-28 to DR-33 faults in the plan.
        current in tracking is measured at 0.4, 0.9 and 1.4 V against plus or minus Iq/2.
        Both edges are now under 3.4 ns and within 0.9 ns of each other at the eleven corners.
      - ``comparator`` and ``deadtime`` at every corner (``make corners``, loop delay table);
-       ``sine``, which holds env at 0.2, 0.45 and 0.7 V after the sine and prints the mean
-       (tracking_mean_current); the misses stand in ``signoff/pending``.
+       ``tracking``, which holds env at 0.2, 0.45 and 0.7 V after calibration and prints the
+       mean, at the five corners in ``make corners``; the misses stand in ``signoff/pending``.
    * - DR-29
      - serious
      - No hold law on res_high_po gives 45 mS of gm2 at ss_hot with at most 2.3 mA at ff_hot,

@@ -332,9 +332,12 @@ now taken over the whole window.
 Sine bench time-out with the holds
 ----------------------------------
 
-With 2.5 us holds after the sine the bench switched for twice as long, and the first run at
-ff_cold passed the 20-minute time-out (1125 s of processor time). The holds are now 1.8 us, of
-which the first 1 us is left for settling, and the bench's time-out is 30 minutes.
+The mean linear-stage current was first measured in the sine bench, with env held at the three
+levels for 2.5 us each after the sine. The bench then switched for twice as long, the first run
+at ff_cold passed the 20-minute time-out (1125 s of processor time), and with 1.8 us holds the
+ff_cold sine still took over 19 minutes in a whole CI run, which set CI's length. The holds are
+now a bench of their own, ``tracking``, which starts them right after calibration and runs at
+the five corners from ``make corners``, and the sine bench is as it was.
 
 Idle table with three columns
 -----------------------------

@@ -19,7 +19,7 @@ from newtrak import measure, model, post  # noqa: E402
 
 
 def sine(folder, target, note):
-    data = post.sine_table(folder)
+    data = post.read_table(Path(folder) / "sine.dat", 6)
     time, envelope, output = data[:, 0], data[:, 1], data[:, 2]
     figures = post.sine(Path(folder))
     window = measure.whole_cycles(time, post.SINE_PERIOD, post.SINE_CYCLES)

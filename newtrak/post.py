@@ -17,8 +17,8 @@ SINE_CYCLES = 2
 SINE_GAIN = 2.0
 MAX_DELAY = 100e-9
 
-# the sine bench's holds after its sine (benches/sine.sp)
-SINE_END = 22e-6
+# the tracking bench's holds (benches/tracking.sp)
+HOLD_START = 18e-6
 HOLD_LEVELS = {"0p4": 0.2, "0p9": 0.45, "1p4": 0.7}
 HOLD_TIME = 1.8e-6
 HOLD_EDGE = 20e-9
@@ -45,17 +45,9 @@ def read_table(path, columns):
     return data
 
 
-def sine_table(folder):
-    """sine.dat up to the end of the sine; the sine bench runs on into its holds."""
-    data = read_table(Path(folder) / "sine.dat", 6)
-    data = data[data[:, 0] <= SINE_END * (1 + 1e-9)]
-    if data.shape[0] < 16:
-        raise measure.MeasureError("sine.dat holds no sine")
-    return data
-
-
 def sine(folder):
-    time, envelope, output, supply_v, supply_i, load_i = sine_table(folder).T
+    data = read_table(folder / "sine.dat", 6)
+    time, envelope, output, supply_v, supply_i, load_i = data.T
     time, keep = np.unique(time, return_index=True)
     envelope, output, supply_v, supply_i, load_i = (
         c[keep] for c in (envelope, output, supply_v, supply_i, load_i))
@@ -89,13 +81,13 @@ def hold_means(folder):
     time, keep = np.unique(time, return_index=True)
     envelope, load_i, inductor_i, switch_node, supply_v = (
         c[keep] for c in (envelope, load_i, inductor_i, switch_node, supply_v))
-    if time[-1] < SINE_END + len(HOLD_LEVELS) * HOLD_TIME - 1e-12:
+    if time[-1] < HOLD_START + len(HOLD_LEVELS) * HOLD_TIME - 1e-12:
         raise measure.MeasureError("hold.dat ends before the last hold")
-    level = 0.5 * float(np.median(supply_v[time >= SINE_END]))
+    level = 0.5 * float(np.median(supply_v[time >= HOLD_START]))
     figures = {}
     for index, (name, env) in enumerate(HOLD_LEVELS.items()):
-        start = SINE_END + index * HOLD_TIME + HOLD_EDGE + HOLD_SETTLE
-        stop = SINE_END + (index + 1) * HOLD_TIME
+        start = HOLD_START + index * HOLD_TIME + HOLD_EDGE + HOLD_SETTLE
+        stop = HOLD_START + (index + 1) * HOLD_TIME
         window = (time >= start) & (time <= stop)
         if np.abs(envelope[window] - env).max() > 1e-3:
             raise measure.MeasureError(f"env is not held at {env} V from {start * 1e6:.3g} us")
@@ -105,9 +97,6 @@ def hold_means(folder):
     return figures
 
 
-def tracking(folder):
-    holds = hold_means(folder)
-    return {**sine(folder), **holds}
 
 
 def stability(folder):
@@ -127,7 +116,7 @@ def bandwidth(folder):
             "low_frequency_gain": float(abs(response[0]))}
 
 
-BENCHES = {"sine": sine, "tracking": tracking, "stability": stability, "bandwidth": bandwidth}
+BENCHES = {"sine": sine, "tracking": hold_means, "stability": stability, "bandwidth": bandwidth}
 
 
 def main(argv):

@@ -15,6 +15,8 @@ CONFIG = "corners/blocks.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot",
            "ss_cold_rlow", "ff_hot_lowv", "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
 SEED_CORNERS = ["ss_hot", "ff_hot"]
+# the whole-circuit tracking bench runs at the five corners of the rows alone
+TRACKING_CORNERS = CORNERS[:5]
 
 # figures shown, by bench, with their column headings
 COLUMNS = {
@@ -74,6 +76,11 @@ COLUMNS = {
         ("i_ua_comp@ramp_us=1", "ib_comp (uA)"),
         ("i_ua_drv@ramp_us=1", "ib_drv (uA)"),
     ],
+    "tracking": [
+        ("mean_stage_ma_out0p4", "mean 0.4 V (mA)"),
+        ("mean_stage_ma_out0p9", "mean 0.9 V (mA)"),
+        ("mean_stage_ma_out1p4", "mean 1.4 V (mA)"),
+    ],
     "deadtime": [
         ("dead_hs_to_ls_ns", "dead time HS to LS (ns)"),
         ("dead_ls_to_hs_ns", "dead time LS to HS (ns)"),
@@ -97,6 +104,8 @@ TITLES = {
     "stability": "Loop gain, linear-only mode, 24 pF only (stability, schematic)",
     "startup": "Bias start-up from a supply ramp (startup, schematic)",
     "deadtime": "Power stage (deadtime, schematic)",
+    "tracking": "Mean linear-stage current in tracking, env held after calibration "
+                "(tracking, schematic, five corners)",
 }
 
 FIGURE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
@@ -195,13 +204,22 @@ def main():
     parser.add_argument("--no-sim", action="store_true", help="table from the last run's folders")
     args = parser.parse_args()
 
-    command = ["signoff", "sim", CONFIG, *COLUMNS, "--schematic", "--samples", "0",
-               "--corner", ",".join(CORNERS), "-j", str(args.jobs), "--out", "build/corners"]
-    if not args.no_sim:
-        print(" ".join(command), flush=True)
-        run = subprocess.run(command, capture_output=True, text=True)
-        Path("build/corners.log").write_text(run.stdout + run.stderr)
-    runs = parse(Path("build/corners/spec"))
+    blocks = [bench for bench in COLUMNS if bench != "tracking"]
+    commands = {
+        "build/corners": ["signoff", "sim", CONFIG, *blocks, "--schematic", "--samples", "0",
+                          "--corner", ",".join(CORNERS), "-j", str(args.jobs),
+                          "--out", "build/corners"],
+        "build/corners_tracking": ["signoff", "sim", CONFIG, "tracking", "--schematic",
+                                   "--samples", "0", "--corner", ",".join(TRACKING_CORNERS),
+                                   "-j", str(args.jobs), "--out", "build/corners_tracking"],
+    }
+    runs = {}
+    for out, command in commands.items():
+        if not args.no_sim:
+            print(" ".join(command), flush=True)
+            run = subprocess.run(command, capture_output=True, text=True)
+            Path(out + ".log").write_text(run.stdout + run.stderr)
+        runs.update(parse(Path(out) / "spec"))
     if not runs:
         sys.exit("corners: no run folders under build/corners/spec")
 
@@ -217,7 +235,8 @@ def main():
              "on the schematics, every run at its corner with no mismatch. A run that gave no "
              "figure is listed with the first error in its log.", ""]
     for bench in COLUMNS:
-        parts += [table(bench, runs, CORNERS), ""]
+        corners = TRACKING_CORNERS if bench == "tracking" else CORNERS
+        parts += [table(bench, runs, corners), ""]
     parts += [loop_delay(runs, CORNERS), ""]
     parts += ["Output stage on 10 mismatch seeds (zout, schematic):", ""]
     parts += [f"- {line}" for line in seed_lines] or ["- no seeded figure was printed"]

@@ -247,50 +247,33 @@ HOLD_MEANS = {"0p4": -0.38e-3, "0p9": 0.31e-3, "1p4": -0.05e-3}
 
 
 def tracking_tables(folder, means=HOLD_MEANS, env_error=0.0):
-    """sine.dat and hold.dat of the sine bench: a sine ending at post.SINE_END, then holds
-    whose stage currents average `means`."""
-    time, envelope, output = sine_record(delay=6e-9, ripple=0.012, points=20000)
-    time = time + post.SINE_END - time[-1]
-    columns = [[time, envelope, output, np.full_like(time, 1.8), np.full_like(time, 0.02),
-                output / 50.0]]
-    holds = [[time, envelope, output / 50.0, output / 50.0, np.zeros_like(time),
-              np.full_like(time, 1.8)]]
+    """hold.dat of the tracking bench: env at 0.45 V up to post.HOLD_START, then holds whose
+    stage currents average `means`."""
+    time = np.linspace(0.0, post.HOLD_START, 2000)
+    holds = [[time, np.full_like(time, 0.45), np.full_like(time, 0.018),
+              np.full_like(time, 0.018), np.zeros_like(time), np.full_like(time, 1.8)]]
     for index, (name, env) in enumerate(post.HOLD_LEVELS.items()):
-        start = post.SINE_END + index * post.HOLD_TIME
+        start = post.HOLD_START + index * post.HOLD_TIME
         t, load, inductor, lx = switching_record(means[name], level=2 * env,
                                                  start=start, stop=start + post.HOLD_TIME,
                                                  seed=index, step=0.5e-9)
         keep = t > start
         t, load, inductor, lx = t[keep], load[keep], inductor[keep], lx[keep]
         level = np.full_like(t, env + env_error)
-        columns.append([t, level, 2 * level, np.full_like(t, 1.8), np.full_like(t, 0.02),
-                        load])
         holds.append([t, level, load, inductor, lx, np.full_like(t, 1.8)])
-    sine_table = np.concatenate([np.column_stack(c) for c in columns])
     hold_table = np.concatenate([np.column_stack(c) for c in holds])
-    np.savetxt(folder / "sine.dat", sine_table, header="time env out vdd isupply iload",
-               comments="")
     np.savetxt(folder / "hold.dat", hold_table,
                header="time env iload i(linductor) lx vdd", comments="")
-    return columns[0]
 
 
-def test_post_tracking_known_means_and_unchanged_sine(tmp_path, capsys):
-    sine_only = tracking_tables(tmp_path)
+def test_post_tracking_known_means(tmp_path, capsys):
+    tracking_tables(tmp_path)
     assert post.main(["post", "tracking", str(tmp_path)]) == 0
     printed = {k: float(v) for k, v in
                (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
     for name, mean in HOLD_MEANS.items():
         assert printed[f"mean_stage_ma_out{name}"] == pytest.approx(mean * 1e3, abs=0.01)
     assert printed["mean_stage_ma"] == pytest.approx(-0.38, abs=0.01)
-
-    # the holds after the sine leave the sine's figures as they were
-    alone = tmp_path / "alone"
-    alone.mkdir()
-    np.savetxt(alone / "sine.dat", np.column_stack(sine_only),
-               header="time env out vdd isupply iload", comments="")
-    for name, value in post.sine(alone).items():
-        assert printed[name] == pytest.approx(value, rel=1e-5)
 
 
 def test_post_tracking_missing_or_garbled_holds_fail(tmp_path, capsys):

@@ -63,11 +63,13 @@ quasi-floating: a 2 pF MIM capacitor couples it to `gp`, so both gates move toge
 corners) holds its mean at the gate of four hold fingers of the output NMOS, a time constant of
 about 0.3 us. The hold fingers carry 4/30 of the quiescent current, copied from `ib_hold`, with
 their drains brought to within about 0.1 V of out by a follower and a PMOS in weak inversion, so
-drain-induced threshold shift moves them as it moves the output NMOS. The stage therefore idles
-at about 1.6 mA at tt (1.3 to 2.2 mA over the corners), and the PMOS carries the quiescent
-current plus the stage's mean output current, which the buck and the trim keep near zero. The
-DC sink capacity is the quiescent current. Larger sinks reach the NMOS only through the coupling capacitor, for times
-short against the hold's time constant, which covers the PA capacitance, the inductor's ripple
+drain-induced threshold shift moves them as it moves the output NMOS. The output PMOS therefore
+idles at about 2.0 mA at tt and 1.6 to 2.5 mA over the corners (zout, out 0.9 V), and carries
+the quiescent current plus the stage's mean output current, which the buck and the trim keep
+near zero. The bias gives ib_hold from 9 units of its output mirror against 8 for the others,
+which raises gm2 at ss_hot for the OFDM row's margin while ff_hot stays at 57.6 % on the sine.
+The DC sink capacity is the quiescent current. Larger sinks reach the NMOS only through the
+coupling capacitor, for times short against the hold's time constant, which covers the PA capacitance, the inductor's ripple
 and the handover from calibration. The hold fingers, the PMOS that lifts their drains and the
 hold node's 0.8 pF form a servo of their own, whose loop gain the `hold` bench takes by double
 injection at the hold node. While no current flows in `ib_hold` (en low) `gp` is
@@ -238,7 +240,12 @@ No row is locked on them. The zout bench takes gm2 from the 16 MHz impedance (th
 the 24 pF does not take, over v(gp)) and the sense gain at DC from two sourcing operating
 points, each within 10 mV of 2 env, and quits otherwise. The transfer bench's idle columns are
 out - 2 env and the DC loop gain with no DC load, the point where the stage sits in tracking.
-The hold bench breaks the hold servo at the hold fingers' gates. The loop delay table adds the
+The hold bench breaks the hold servo at the hold fingers' gates. The tracking bench runs the
+whole circuit through calibration and then holds env at 0.2, 0.45 and 0.7 V for 1.8 us each with
+the buck running, and takes the mean of the PA's current less the inductor's over whole switching
+cycles in the last 0.8 us of each hold. Its budget is plus or minus half the output PMOS's idle
+current at the corner, and it runs at the five corners only, because each run takes about as
+long as a sine. The loop delay table adds the
 comparator's delay on its 4 mV/ns ramp at each level to the power stage's delay on the same
 edge, and its budget is 4 ns on each edge with the edges within 1 ns.
 
