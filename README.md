@@ -118,44 +118,45 @@ no layout.
 
 | Row | Limit | tt | Worst (corner) | Bench | State |
 | --- | --- | --- | --- | --- | --- |
-| RMS tracking error, 1 MHz sine | at most 30 mV | 19.6 mV | 23.1 mV (ff_hot) | sine | met |
-| Best-fit delay, 1 MHz sine | under 25 ns | 2.1 ns | 3.2 ns (ss_cold) | sine | met |
-| Efficiency, 1 MHz sine | at least 55 % | 63.7 % | 59.2 % (ff_hot) | sine | met |
-| DC current after trim, worst of out 0.4, 0.9 and 1.4 V | at most 0.5 mA | 0.37 mA (seed 7) | 0.37 mA (tt, seed 7) | trim | met on 50 runs |
-| DC current at mid-scale code, worst of the three levels | printed | 1.65 mA (seed 1) | 0.22 to 2.40 mA over the 50 runs | trim | printed |
+| RMS tracking error, 1 MHz sine | at most 30 mV | 19.0 mV | 19.7 mV (ff_hot) | sine | met |
+| Best-fit delay, 1 MHz sine | under 25 ns | 2.1 ns | 3.1 ns (ss_cold) | sine | met |
+| Efficiency, 1 MHz sine | at least 55 % | 62.8 % | 57.6 % (ff_hot) | sine | met |
+| DC current after trim, worst of out 0.4, 0.9 and 1.4 V | at most 0.5 mA | 0.32 mA (seed 7) | 0.46 mA (ff_hot, seed 6) | trim | met on 50 runs |
+| DC current at mid-scale code, worst of the three levels | printed | 1.62 mA (seed 1) | 0.38 to 2.39 mA over the 50 runs | trim | printed |
 | Calibration time | at most 20 us | 16.0 us | 16.0 us | calibration | met |
-| Quiescent current | at most 4 mA at tt | 3.22 mA | | idle | met |
-| Bandwidth, 0.4 and 0.9 V out | at least 10 MHz (stretch 20) | 65.4 MHz | 41.1 MHz (ss_cold, 0.9 V) | bandwidth | met |
-| Phase margin, every crossing, 0.4, 0.9 and 1.4 V out | at least 50 deg | 66.7 deg | 61.9 deg (ff_cold, 0.4 V) | stability | met |
-| Bias settling after the ramp | at most 5 us | 0.18 us | 0.39 us (ss_cold) | startup | met |
-| RMS tracking error, OFDM-like envelope | at most 28 mV | 21.7 mV | 27.1 mV (ss_hot) | model | met |
-| Efficiency, OFDM-like envelope | stretch, at least 50 % | 53.1 % | 47.0 % (ff_hot) | model | stretch missed at ff_hot and printed |
-| Model against transistors, 1 MHz sine efficiency | at most 4 points | 0.55 points | 1.85 points (ff_hot) | model | met |
+| Quiescent current | at most 4 mA at tt | 3.44 mA | | idle | met |
+| Bandwidth, 0.4 and 0.9 V out | at least 10 MHz (stretch 20) | 73.5 MHz | 43.9 MHz (ss_cold, 0.9 V) | bandwidth | met |
+| Phase margin, every crossing, 0.4, 0.9 and 1.4 V out | at least 50 deg | 61.1 deg | 56.2 deg (ff_hot, 0.9 V) | stability | met |
+| Bias settling after the ramp, every output | at most 5 us | 0.18 us | 0.39 us (ss_cold) | startup | met |
+| RMS tracking error, OFDM-like envelope | at most 28 mV | 20.6 mV | 24.1 mV (ss_hot) | model | met |
+| Efficiency, OFDM-like envelope | stretch, at least 50 % | 52.1 % | 45.9 % (ff_hot) | model | stretch missed at ff_cold and ff_hot and printed |
+| Model against transistors, 1 MHz sine efficiency | at most 4 points | 0.30 points | 1.61 points (ss_cold) | model | met |
 | Failures of the logic bench | 0 | 0 of 2258 checks | | logic | met |
 | Unknown outputs after reset | 0 | 0 | | reset | met |
 | Routing, DRC and antenna violations | 0 | 0 | | flow | met |
 | Setup and hold slack with a 5 % derate, slow corner | at least 0 | 97.6 and 0.81 ns | | flow | met |
 | Setup and hold slack with a 5 % derate, fast corner | at least 0 | 99.1 and 0.23 ns | | flow | met |
 
-The figures are those of the whole CI run on a clean clone of revision e990225 (`bash .ci/run`
-with an empty HOME), which ended SIGNOFF PASS for both configurations and exit 0. It took 50
-minutes 13 seconds on 8 cores, over the 30 minutes that CI aims at. Of that, `signoff run
-signoff/newtrak.toml` spent 28 minutes on the rows and 20 on the planted faults. The model bench
-repeats its block runs and the mid-scale sine on transistors at every corner, about 11
-processor-minutes a corner, and was started after the trim runs, and the feed-mirror fault
-repeats the whole bench at the five corners. The rows alone need about 220 processor-minutes
-(the 50 trim runs about 100, the five sines about 45, the model benches about 55), so they take
-about 28 minutes on 8 cores in any order. After that run only documents, the datasheet's
-generator and figure script, two docstrings and two unused imports changed. The trim rows are
-the worst of 10 fixed seeds a corner. The drawn linear stage's own
-configuration, `signoff run signoff/linear_stage.toml`, gives DRC clean in KLayout's deck and
-Magic's, LVS matched, and bandwidth_extracted of 41.1 MHz at worst (ss_cold, 0.9 V out; limit
-10, stretch 20), SIGNOFF PASS. doc/datasheet.rst is the IP's reference manual, with every row
-over the corners and its source, generated from that run by `make datasheet`.
+The figures are those of the whole CI run on a clean clone of revision 1c93080 (`bash .ci/run`
+with an empty HOME and shared/ beside it), which ended SIGNOFF PASS for both configurations and
+exit 0. It took 40.2 minutes on 8 cores and 219.6 processor-minutes, inside the 240
+processor-minutes but over the 30 minutes that CI aims at (signoff/pending, ci_time). Five runs
+of the tracking bench shared the machine for its first 13 minutes. The trim rows are the worst
+of 10 fixed seeds a corner. The drawn linear stage's own configuration, `signoff run
+signoff/linear_stage.toml`, gives DRC clean in KLayout's deck and Magic's, LVS matched, and
+bandwidth_extracted of 43.9 MHz at worst (ss_cold, 0.9 V out; limit 10, stretch 20), SIGNOFF
+PASS. The planted faults were caught in the same run: the feed mirror drawn as one copy takes the
+model's OFDM error at ss_hot to 31.2 mV, the threshold loop's kick on the wrong node and the
+start-up kick on the wrong side each fail bias_startup, the comparator sampled on the rising
+edge gives 779 failures of the logic bench, and the PMOS replica's gate on gn fails LVS.
+doc/datasheet.rst is the IP's reference manual, with every row over the corners and its source,
+generated from that run by `make datasheet`. After that run only documents, figures and
+signoff/pending changed.
 
 The block budgets that the design does not meet stand in signoff/pending with their reasons.
 `doc/failures.rst` keeps the design failures met so far, `doc/attempts.rst` the attempts on the
-phase margin and on the OFDM tracking row, and `doc/design_review.rst` the reviews of the plan.
+phase margin, the OFDM row and its margin, the loop delay and the DC loop gain at ff_hot, and
+`doc/design_review.rst` the reviews of the plan.
 
 ![1 MHz sine at tt](doc/figures/sine_tt.png)
 
@@ -168,10 +169,37 @@ Both plots come from the sine bench of that run (extracted linear stage), made b
 
 CI must end within 30 minutes on 8 cores and within 240 processor-minutes, so that a 2-core
 machine still ends inside CI's 120 minutes. The table is made from the run folders of the whole
-run named in it. A bench's figure is the sum of its runs, each on one thread, and the totals are
-each configuration's user and system time.
+run named in it. A bench's figure is the sum of its runs' times, each run on one thread, and the
+totals are each configuration's user and system time. The model bench runs its block
+simulations in two lanes but counts as one of signoff's jobs, so that run had up to twelve
+simulations on eight cores, and each run's time then exceeds its processor time, which is why
+the benches add up to more than the total.
 
 <!-- cpu:begin -->
+Processor time of the clean-clone CI run of 1c93080, from `python3 scripts/cpu_table.py`.
+
+| Configuration | Phase | Bench | Runs | Processor-minutes | Longest run (min) |
+| --- | --- | --- | --- | --- | --- |
+| linear_stage | spec | bandwidth | 10 | 1.7 | 0.5 |
+| linear_stage | faults | replica_gate | 1 | 0.1 | 0.1 |
+| newtrak | spec | bandwidth | 10 | 0.6 | 0.1 |
+| newtrak | spec | calibration | 5 | 15.7 | 5.6 |
+| newtrak | spec | flow | 1 | 4.1 | 4.1 |
+| newtrak | spec | idle | 1 | 0.6 | 0.6 |
+| newtrak | spec | logic | 1 | 2.1 | 2.1 |
+| newtrak | spec | model | 5 | 101.6 | 27.1 |
+| newtrak | spec | reset | 1 | 0.0 | 0.0 |
+| newtrak | spec | sine | 5 | 44.9 | 12.0 |
+| newtrak | spec | stability | 15 | 1.3 | 0.1 |
+| newtrak | spec | startup | 10 | 0.3 | 0.1 |
+| newtrak | spec | trim | 50 | 62.7 | 1.8 |
+| newtrak | faults | cmp_sample_edge | 2 | 2.4 | 1.2 |
+| newtrak | faults | feed_mirror | 2 | 17.0 | 10.9 |
+| newtrak | faults | startup_kick | 11 | 0.8 | 0.3 |
+| newtrak | faults | threshold_kick | 11 | 0.7 | 0.3 |
+
+- linear_stage: 1.7 minutes of wall time and 1.4 processor-minutes in all
+- newtrak: 38.7 minutes of wall time and 216.7 processor-minutes in all
 <!-- cpu:end -->
 
 ### Calibration logic
@@ -200,36 +228,44 @@ newtrak/model.py models the whole modulator on any envelope and returns the outp
 current and the linear stage's current. The `model` bench (`python3 -m newtrak.model_bench`)
 first runs the blocks at its corner through signoff's header and the cells' netlist, with the
 extracted linear stage: zout (the output impedance from 1 MHz to 1 GHz at out 0.4, 0.9 and
-1.4 V, and the sense gain at DC and at 16 MHz), bandwidth, slew, classab (a 16 MHz triangle of
-plus or minus 8 mA into out, for the class-AB supply law and a check of the impedance), noise,
-comparator, deadtime, idle, and sine_code, the sine deck on transistors from the mid-scale code
-without the calibration. The model then runs the same sine from the same code, and the
-OFDM-like envelope of newtrak/envelopes.py (5 MHz, 8 dB PAR, 80 us, fixed seed) with its own
-search for the trim code. The output noise (about 0.1 mV rms to 10 MHz) is an estimate from
+1.4 V, the sense gain at DC and at 16 MHz, and the sense offset with cal high, which the model's
+search sees), bandwidth at out 0.4, 0.9 and 1.4 V with the PA's DC current carried by a source on
+out as the buck carries it in tracking, transfer (the static transfer with no DC load), slew,
+classab (a 16 MHz triangle of plus or minus 8 mA into out, for the class-AB supply law and a
+check of the impedance), noise, comparator, deadtime (with the body diode's drop at the
+corner), idle, and sine_code, the sine deck on transistors from the mid-scale code without the
+calibration. The model then runs the same sine from the same code, and the OFDM-like envelope of
+newtrak/envelopes.py (5 MHz, 8 dB PAR, 80 us, fixed seed) with its own search for the trim
+code. The output noise (about 0.1 mV rms to 10 MHz) is an estimate from
 .noise of the linear stage, because ngspice has no periodic noise analysis and its devices are
 silent in transient, and enters the model as a seeded noise source. tests/test_model.py checks
 the model on cases with known answers and on missing or garbled parameters.
 
 | Corner | OFDM error (mV) | OFDM efficiency (%) | Sine error, model / transistors (mV) | Sine efficiency, model / transistors (%) | Switching on OFDM (MHz) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 21.7 | 53.1 | 19.8 / 19.3 | 62.6 / 63.1 | 33.7 |
-| ss_cold | 23.2 | 56.9 | 20.0 / 19.3 | 66.5 / 67.2 | 33.0 |
-| ss_hot | 27.1 | 55.7 | 23.2 / 21.4 | 65.6 / 66.7 | 31.5 |
-| ff_cold | 16.2 | 50.3 | 15.0 / 15.1 | 59.6 / 61.2 | 33.9 |
-| ff_hot | 24.3 | 47.0 | 22.6 / 22.8 | 56.8 / 58.7 | 32.1 |
+| tt | 20.6 | 52.1 | 18.8 / 18.8 | 61.8 / 62.1 | 37.7 |
+| ss_cold | 20.8 | 57.2 | 18.0 / 18.7 | 66.4 / 68.0 | 37.2 |
+| ss_hot | 24.1 | 55.5 | 20.6 / 20.1 | 65.0 / 66.4 | 36.0 |
+| ff_cold | 16.3 | 49.0 | 15.0 / 15.4 | 58.6 / 59.9 | 36.6 |
+| ff_hot | 22.4 | 45.9 | 20.8 / 19.4 | 55.9 / 57.0 | 35.3 |
 
 The table comes from the model bench of that CI run (model, parameters from the extracted
 linear stage and the schematic blocks; the sine columns compare it with the transistors at
 mid-scale code over the same two cycles). The OFDM figure moves by less than 0.02 mV between the
 record's second half and the whole 80 us. The efficiency on the OFDM-like envelope is a stretch
-goal and is missed at ff_hot, where the output stage's quiescent current is highest.
+goal and is missed at ff_cold and ff_hot, where the output stage's quiescent current is
+highest. The OFDM error is at most 24.1 mV (ss_hot), inside the 25 mV that the plan keeps as
+margin for the blocks still to be drawn.
 doc/figures/ofdm_tt.png shows the model's output against 2 x env, and
 doc/figures/efficiency_tt.png the model's efficiency at constant output.
 
 The planted fault tests/faults/feed_mirror.patch draws the bias's feed mirror for the linear
 amplifier as one copy of its reference instead of four, so ib_la and the amplifier's currents are
-a quarter of their size. The model's OFDM error then rises to 25.3 to 34.4 mV and the row fails
-at four corners (the faults of the same CI run).
+a quarter of their size. It is caught by ofdm_tracking_ss_hot, a row of the project's own that
+holds the OFDM figure to the same 28 mV at ss_hot alone, so the fault reruns one model bench
+instead of five. The model's OFDM error at ss_hot then rises from 24.1 to 31.2 mV (the faults of
+the same CI run). The faulty stage's supply rises by the whole positive half of the 16 MHz
+triangle, which the model takes as a class-B stage.
 
 ### Block figures
 
@@ -348,6 +384,16 @@ Generated by `make corners` (scripts/corners.py) from `signoff sim corners/block
 | fs_cold | 0.267 | 0 | 8.56 | 12.4 | 10.2 | 10.2 |
 | fs_hot | 0.244 | 0 | 12 | 12 | 10 | 10 |
 
+**Mean linear-stage current in tracking, env held after calibration (tracking, schematic, five corners)**
+
+| Corner | mean 0.4 V (mA) | mean 0.9 V (mA) | mean 1.4 V (mA) |
+| --- | --- | --- | --- |
+| tt | -0.22 | 0.18 | -0.265 |
+| ss_cold | -0.117 | 0.465 | 1.03 |
+| ss_hot | -0.105 | 0.382 | 1.15 |
+| ff_cold | -0.264 | 0.146 | -0.888 |
+| ff_hot | -0.239 | 0.303 | -0.454 |
+
 **Power stage (deadtime, schematic)**
 
 | Corner | dead time HS to LS (ns) | dead time LS to HS (ns) | R high side (ohm) | R low side (ohm) | delay fall (ns) | delay rise (ns) | damping 0.4 V (ohm) | damping 0.9 V (ohm) | damping 1.4 V (ohm) | body diode (V) |
@@ -386,6 +432,11 @@ Output stage on 10 mismatch seeds (zout, schematic):
 - row output_stage_iq, not measured: 4 of 20 runs gave no value: at ss_hot sample 7, ngspice: exit code 1; see build/corners_seeds/spec/zout/ss_hot_sample_7/run.log
 <!-- corners:end -->
 
+Four of the 20 seeded zout runs give no figure, because the bench quits where out is more than
+10 mV off 2 env: seeds 7 and 8 at ss_hot and at ff_hot, with out 10.1 to 14.4 mV off at the
+same levels on both corners, which is the offset that each seed's mismatch gives. The budgets of gm2
+and L_eq are missed regardless and stand in signoff/pending.
+
 ### Drawn linear stage
 
 The linear stage (linear amplifier and current-sense replicas) is drawn by layout/linear_stage.tcl
@@ -396,12 +447,13 @@ has its replica fingers at both ends and in the middle, and the output NMOS has 
 at each end and the hold fingers in the middle. The MIM capacitors have a row of their own. Its
 analog configuration, signoff/linear_stage.toml, checks DRC in both decks, LVS, and the
 closed-loop bandwidth on the extracted netlist. The comparator, power stage and bias are
-simulated there from their schematics. The cell is 267.2 by 327.2 um (87,430 um2, from
+simulated there from their schematics. The cell is 267.2 by 330.2 um (88,232 um2, from
 `linear_stage.area_um2`), and its wiring adds 3.4 pF of capacitance (`linear_stage.wiring_fF`).
 Magic extracts every drawn finger as a device of its own, so `make extract` merges the fingers
-that share model, length and nets (494 MOS become 71) and drops the shorted dummies, keeping
+that share model, length and nets (544 MOS become 47) and drops the shorted dummies, keeping
 every parasitic capacitor. Both configurations simulate that netlist. The stability bench gives
-66.30 and 66.31 degrees at tt, out 0.4 V, on the two netlists.
+61.14 degrees at tt, out 0.4 V, on Magic's netlist and 61.15 on the merged one (`signoff sim` of
+this revision).
 
 ![Layout of the linear stage](doc/figures/linear_stage_layout.png)
 
