@@ -131,8 +131,8 @@ benches on the schematics. The design runs were hand-made decks of the power sta
      - The comparator's second stage at 2.1/0.35 um with its pull-down at 1.54 um (a larger one
        loads o1 and was slower), and a narrow PMOS on cmp in the high-side gate, which delays
        the falling edge by about 0.19 ns at ss_cold.
-     - Rising at most 3.34 ns and falling at most 2.79 ns at the eleven corners, edges within
-       0.90 ns (ss_cold). At ss_hot the two edges add up to 5.59 ns against 7.55 ns before.
+     - Rising at most 3.35 ns and falling at most 2.79 ns at the eleven corners, edges within
+       0.91 ns (ss_cold). At ss_hot the two edges add up to 5.59 ns against 7.55 ns before.
      - ``comparator`` and ``deadtime`` at the five and the six crossed corners.
 
 The third attempt meets the budget. The comparator's supply current rose to 0.36 mA at ff_cold

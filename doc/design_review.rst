@@ -286,7 +286,7 @@ design, DR-28 to DR-33 faults in the plan.
        ss_hot and out 1.4 V, and the search and the trim triangle do not see it.
      - The loop delay is budgeted at 4 ns on each edge with the edges within 1 ns, and the mean
        current in tracking is measured at 0.4, 0.9 and 1.4 V against plus or minus Iq/2.
-       Both edges are now under 3.4 ns and within 0.9 ns of each other at the eleven corners.
+       Both edges are now under 3.4 ns and within 0.91 ns of each other at the eleven corners.
      - ``comparator`` and ``deadtime`` at every corner (``make corners``, loop delay table);
        ``tracking``, which holds env at 0.2, 0.45 and 0.7 V after calibration and prints the
        mean, at the five corners in ``make corners``; the misses stand in ``signoff/pending``.

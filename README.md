@@ -104,7 +104,7 @@ side turns on, after the low side has turned off and the dead time has passed, s
 the slow one. Each dead-time delay charges a MOS gate from ib_drv and ends at a
 threshold-referenced trip, which shortens it at the slow corners where the logic is slower,
 and the drivers are skewed for a fast high-side turn-on and low-side turn-off. Both edges stay
-under 3.4 ns and within 0.9 ns of each other at the eleven corners (see the block figures).
+under 3.4 ns and within 0.91 ns of each other at the eleven corners (see the block figures).
 
 ## Results
 
