@@ -33,21 +33,28 @@ kit: build/kit/stdcells.spice
 build/kit/stdcells.spice: scripts/kit_cells.py | $(PYTHON)
 	$(PYTHON) scripts/kit_cells.py $@
 
-layout: build/layout/linear_stage.gds
+# every cell with a script in layout/ besides the shared drawing procs
+DRAWN := $(filter-out rows,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-build/layout/linear_stage.gds: layout/linear_stage.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/linear_stage.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+.PRECIOUS: build/layout/%.gds
+
+build/layout/%.gds: layout/%.tcl layout/rows.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl
 	test -f $@
 
 # magic's extraction with the parallel fingers merged, which the whole-circuit transients need
-extract: build/extracted/linear_stage.reduced.spice
+extract: $(DRAWN:%=build/extracted/%.reduced.spice)
 
-build/extracted/linear_stage.reduced.spice: build/layout/linear_stage.gds scripts/reduce_extracted.py | $(PYTHON)
-	signoff extract -D extracted= signoff/linear_stage.toml linear_stage
-	$(PYTHON) scripts/reduce_extracted.py build/extracted/linear_stage.spice $@
+build/extracted/%.reduced.spice: build/layout/%.gds scripts/reduce_extracted.py | $(PYTHON)
+	signoff extract -D extracted= signoff/$*.toml $*
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/$*.spice $@
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/linear_stage.gds doc/figures/linear_stage_layout.png
+	for cell in $(DRAWN); do \
+		$(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/figures/$${cell}_layout.png || exit 1; \
+	done
 
 sim: build layout extract
 	signoff sim signoff/newtrak.toml sine --corner $(CORNER)
