@@ -81,16 +81,20 @@ datasheet: venv
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side under one limit on cores: each block's own one on a
-# core, newtrak on the rest, so that newtrak's fault phase does not leave the machine idle
+# the configurations run side by side, each on a share of the cores (in eighths of the machine)
+# that follows its work: newtrak's sines and model benches, the comparator's 50 trim runs, and
+# one core for each short one; the shares add up to a little over the machine, so that no core
+# idles while the short configurations end
+SHARE_newtrak := 6
+SHARE_comparator := 3
+
 signoff: build layout extract
 	@mkdir -p build/signoff
-	@others=$$(( $(words $(CONFIGS)) - 1 )); \
-	pids=""; \
+	@pids=""; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		if [ $$name = newtrak ]; then jobs=$$(( $(CORES) - others > 1 ? $(CORES) - others : 1 )); \
-		else jobs=1; fi; \
+		case $$name in newtrak) share=$(SHARE_newtrak);; comparator) share=$(SHARE_comparator);; *) share=1;; esac; \
+		jobs=$$(( $(CORES) * share / 8 > 1 ? $(CORES) * share / 8 : 1 )); \
 		echo "signoff run -j $$jobs $$config"; \
 		/usr/bin/time -o build/signoff/$$name.time -f "$$name: %e s, %U s user, %S s system" \
 			signoff run -j $$jobs $$config > build/signoff/$$name.log 2>&1 & \
