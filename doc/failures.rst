@@ -367,3 +367,25 @@ Doubling the comparator's second stage to speed it up gave 2.50 and 3.61 ns at s
 1.92 and 2.41 ns, because the gate of xq loads o1, the folded cascode's high-impedance node. The
 second stage is now smaller (2.1/0.35 um) and 1.34 and 1.49 ns. Its pull-down at 1.3 um moved
 the window's centre to -3.65 mV at ss_hot, so it is 1.54 um (-0.08 mV).
+
+Latch-up rule on the bias's tall devices
+----------------------------------------
+
+The first drawing of the bias put its 20 um NMOS and 16 um PMOS fingers under the rows' single
+tap strip, which sits above the gate tracks. Their far ends lay more than 15 um from a tap, and
+Magic's deck flagged 12 LU.2 and 28 LU.3 errors. ``layout/rows.tcl`` now draws a second tap
+strip, on li alone so that the source and drain strips cross it, under any row whose devices
+reach 14 um or more below the top strip. The linear stage's rows stay under that reach, and its
+GDS is unchanged (XOR of the two files).
+
+Bias layout fault never simulated
+---------------------------------
+
+The bias's planted fault, xo4 drawn on the gate nc instead of nb, was first given the build
+``make extract``. ``signoff extract`` writes no netlist for a layout that does not match the
+schematic, so the build failed, which is no catch. Mending the build would not have helped.
+The stale reduced netlist of the clean layout only repeats the clean figures, and signoff
+refuses to simulate a project netlist that does not match the schematic, as one edited to the
+fault by hand showed. The fault now rebuilds the GDS with ``make layout`` and empties the
+configuration's ``extracted``, so the rows run on signoff's own extraction of the faulty layout.
+There ib_drv is 6.64 uA at ss_cold and 14.3 uA at ff_hot, against bounds of 8 and 13 uA.

@@ -143,6 +143,14 @@ proc draw_mos_row {row kind body items} {
     set wmax [expr {max($wmax, $w)}]
   }
   foreach net [lsort -unique $sd] { add_bar $row $net [bar_height $net] }
+
+  # devices that reach 14 um or more below the top tap get a second tap strip under them,
+  # because the latch-up rules want every diffusion within 15 um of a tap
+  set low_tap [expr {$wmax + 1.1 + [llength [lsort -unique $gates]] >= 14.0}]
+  if {$low_tap} {
+    set yb [expr {$::y + 0.4}]
+    set ::y [expr {$yb + 1.0}]
+  }
   set yd [expr {$::y + 0.4}]
   set ::y [expr {$yd + $wmax + 1.3}]
   foreach net [lsort -unique $gates] { add_bar $row.g $net 0.5 }
@@ -203,8 +211,17 @@ proc draw_mos_row {row kind body items} {
   rect metal1 $tx0 $b0 [expr {$tx0 + 0.6}] [expr {$yt + 0.5}]
   via1_on [expr {$tx0 + 0.3}] 0.3 $b0 $b1
   reach $row $body $tx0
-  if {$kind eq "p"} { rect nwell [expr {$tx0 - 0.5}] [expr {$yd - 0.7}] [expr {$x + 0.5}] [expr {$yt + 1.0}] }
-  set ::row_box($row) [list [expr {$yd - 0.7}] [expr {$yt + 1.0}] [expr {$x + 0.5}]]
+  set w0 [expr {$yd - 0.7}]
+  if {$low_tap} {
+    # tap strip on li alone, so the source and drain strips cross it, tied at the left end
+    rect $tap $tx0 $yb $x [expr {$yb + 0.6}]
+    rect [expr {$kind eq "p" ? "nsc" : "psc"}] [expr {$tx0 + 0.1}] [expr {$yb + 0.2}] [expr {$x - 0.1}] [expr {$yb + 0.4}]
+    rect locali $tx0 [expr {$yb + 0.1}] $x [expr {$yb + 0.5}]
+    rect mcon [expr {$tx0 + 0.1}] [expr {$yb + 0.2}] [expr {$tx0 + 0.5}] [expr {$yb + 0.4}]
+    set w0 [expr {$yb - 0.5}]
+  }
+  if {$kind eq "p"} { rect nwell [expr {$tx0 - 0.5}] $w0 [expr {$x + 0.5}] [expr {$yt + 1.0}] }
+  set ::row_box($row) [list $w0 [expr {$yt + 1.0}] [expr {$x + 0.5}]]
   set ::y [expr {$yt + 2.5}]
   draw_bars $row
   draw_bars $row.g
