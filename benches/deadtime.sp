@@ -1,4 +1,4 @@
-newtrak power stage: dead times, delay, switch resistance and idle current
+newtrak power stage: dead times, delay, body diode, drive energy and ringing
 .include spice/bias.spice
 .include spice/power_stage.spice
 .param vout=0.6 period=100n toff=0.8u
@@ -6,20 +6,12 @@ newtrak power stage: dead times, delay, switch resistance and idle current
 * supplies, one per instance
 vdb vddb 0 {vdd}
 vd1 vdd1 0 {vdd}
-vd2 vdd2 0 {vdd}
-vd3 vdd3 0 {vdd}
 vd4 vdd4 0 {vdd}
 vd5 vdd5 0 {vdd}
-vd6 vdd6 0 {vdd}
 
 * bias
 xb vddb 0 vddb ib_la ib_hold ib_comp ib_drv bias
 xll ib_la ib_la vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb2 vddb 0 vddb ibh ibl spare1 spare2 bias
-xls1 spare1 spare1 vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xls2 spare2 spare2 vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb3 vddb 0 vddb ibd1 ibd2 ibd3 spare3 bias
-xls3 spare3 spare3 vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switching stage into the inductor
 vcmp cmp 0 pulse(0 {vdd} 20n 100p 100p {period/2-100p} {period})
@@ -35,29 +27,10 @@ chold out 0 24p
 xpe vdd5 0 cmp vdd5 ib_hold lxe oute power_stage
 voute oute 0 {vout}
 
-* idle stage, for supply current and lx capacitance
+* idle stage with the same input, whose supply current the drive energy leaves out
 xpi vdd4 0 cmp 0 ib_comp lxi outi power_stage
-vlxi lxi 0 dc {vout} ac 1
+vlxi lxi 0 {vout}
 vouti outi 0 {vout}
-
-* idle stages against a held out, for the damping path
-xpd1 vdd6 0 0 0 ibd1 lxd1 outd1 power_stage
-vlxd1 lxd1 0 dc 0.4 ac 1
-voutd1 outd1 0 0.4
-xpd2 vdd6 0 0 0 ibd2 lxd2 outd2 power_stage
-vlxd2 lxd2 0 dc 0.9 ac 1
-voutd2 outd2 0 0.9
-xpd3 vdd6 0 0 0 ibd3 lxd3 outd3 power_stage
-vlxd3 lxd3 0 dc 1.4 ac 1
-voutd3 outd3 0 1.4
-
-* static stages for switch resistance
-xph vdd2 0 vdd2 vdd2 ibh lxh outh power_stage
-vlxh lxh 0 {vdd-0.1}
-vouth outh 0 {vout}
-xpl vdd3 0 0 vdd3 ibl lxl outl power_stage
-vlxl lxl 0 0.1
-voutl outl 0 {vout}
 
 * threshold replicas, one finger of each switch
 vgr gr 0 pwl(0 0 1u 1.2)
@@ -72,35 +45,11 @@ xrp dp gp sr sr sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=1
 set num_threads=1
 option method=gear
 
-* switch resistance and idle
-op
-let r_hs = 0.1 / i(vlxh)
-let r_ls = -0.1 / i(vlxl)
-let i_idle_ua = -i(vd4) * 1e6
-echo "r_hs = $&r_hs"
-echo "r_ls = $&r_ls"
-echo "i_idle_ua = $&i_idle_ua"
-let vdrop_ib_drv = v(vdd1) - v(ib_drv)
-echo "vdrop_ib_drv = $&vdrop_ib_drv"
-ac lin 1 10meg 10meg
-let c_lx_idle_pf = -imag(i(vlxi)) / (2 * 3.14159265 * 10e6) * 1e12
-echo "c_lx_idle_pf = $&c_lx_idle_pf"
-
-* damping resistance at the lx tank's resonance, the series resistance of the lx to out path
-let f_ring = 1 / (2 * 3.14159265 * sqrt(2.2u * c_lx_idle_pf * 1e-12))
-let f_ring_mhz = f_ring / 1e6
-echo "f_ring_mhz = $&f_ring_mhz"
-ac lin 1 $&f_ring $&f_ring
-let r_damp_out_0v4 = 1 / real(-i(vlxd1))
-let r_damp_out_0v9 = 1 / real(-i(vlxd2))
-let r_damp_out_1v4 = 1 / real(-i(vlxd3))
-echo "r_damp_out_0v4 = $&r_damp_out_0v4"
-echo "r_damp_out_0v9 = $&r_damp_out_0v9"
-echo "r_damp_out_1v4 = $&r_damp_out_1v4"
-
 * switching
 tran 10p 1u 0 100p
 let vdd_v = v(vdd1)[0]
+let vdrop_ib_drv = vdd_v - v(ib_drv)[0]
+echo "vdrop_ib_drv = $&vdrop_ib_drv"
 
 * switch thresholds at 100 nA per square, from the ramped replicas
 meas tran vtn find v(gr) when i(vdr)=-3.333u

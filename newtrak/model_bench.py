@@ -35,6 +35,8 @@ def transistor_runs(folder):
     """Every block run, in two lanes of about the same length."""
     def first():
         found = {"deadtime": _run("benches/deadtime.sp", folder / "deadtime")}
+        found["switches"] = _run("benches/switches.sp", folder / "switches")
+        found["comparator"] = _run("benches/comparator.sp", folder / "comparator")
         found["zout"] = _run("benches/zout.sp", folder / "zout", control=["set no_device_names"])
         found["bandwidth"] = {}
         for name, envelope in zip(LEVEL_NAMES, LEVEL_ENVELOPES):
@@ -56,7 +58,6 @@ def transistor_runs(folder):
     def second():
         found = {"classab": _run("benches/classab.sp", folder / "classab")}
         found["noise"] = _run("benches/noise.sp", folder / "noise")
-        found["comparator"] = _run("benches/comparator.sp", folder / "comparator")
         found["idle"] = _run("benches/idle.sp", folder / "idle")
         _run("benches/sine_code.sp", folder / "sine_code")
         found["sine_code"] = post.sine(folder / "sine_code")
@@ -106,8 +107,9 @@ def parameters(found, vdd, folder):
     up = per_level("comparator", "delay_up_ns_cm{}", 1e-9)
     down = per_level("comparator", "delay_down_ns_cm{}", 1e-9)
     comparator = take("comparator", ["cal_centre_mv_cm0p9", "trim_step_mv"])
-    stage = take("deadtime", ["r_hs", "r_ls", "dead_hs_to_ls_ns", "dead_ls_to_hs_ns",
-                              "delay_rise_ns", "delay_fall_ns", "e_cycle_pj", "diode_drop_v"])
+    stage = take("deadtime", ["dead_hs_to_ls_ns", "dead_ls_to_hs_ns", "delay_rise_ns",
+                              "delay_fall_ns", "e_cycle_pj", "diode_drop_v"])
+    switches = take("switches", ["r_hs", "r_ls"])
     slew = take("slew", ["rise_v_per_us", "fall_v_per_us"])
     classab = take("classab", ["amplitude_ma", "supply_step_ma", "ripple_rms_mv"])
     z_frequency, z_real, z_imag = output_impedance(folder)
@@ -139,8 +141,8 @@ def parameters(found, vdd, folder):
         "stage_delay_fall": stage["delay_fall_ns"] * 1e-9,
         "dead_high_to_low": stage["dead_hs_to_ls_ns"] * 1e-9,
         "dead_low_to_high": stage["dead_ls_to_hs_ns"] * 1e-9,
-        "r_high": stage["r_hs"],
-        "r_low": stage["r_ls"],
+        "r_high": switches["r_hs"],
+        "r_low": switches["r_ls"],
         "drive_energy": stage["e_cycle_pj"] * 1e-12,
         "diode_drop": stage["diode_drop_v"],
         "iq": take("idle", ["iq_ma"])["iq_ma"] * 1e-3,

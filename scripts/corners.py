@@ -95,6 +95,9 @@ COLUMNS = {
     ],
 }
 
+# tables whose figures come from more than one bench
+SOURCES = {"deadtime": ("deadtime", "switches")}
+
 TITLES = {
     "zout": "Output stage at 16 MHz, linear-only mode, no DC load (zout, schematic)",
     "transfer": "Static error out - 2 env and DC loop gain, linear-only mode, idle and with the PA load "
@@ -103,7 +106,7 @@ TITLES = {
     "comparator": "Comparator, 4 mV/ns ramp, code 16 (comparator, schematic)",
     "stability": "Loop gain, linear-only mode, 24 pF only (stability, schematic)",
     "startup": "Bias start-up from a supply ramp (startup, schematic)",
-    "deadtime": "Power stage (deadtime, schematic)",
+    "deadtime": "Power stage (deadtime and switches, schematic)",
     "tracking": "Mean linear-stage current in tracking, env held after calibration "
                 "(tracking, schematic, five corners)",
 }
@@ -122,7 +125,8 @@ def parse(folder):
     """
     runs = {}
     for bench in COLUMNS:
-        for run in sorted((folder / bench).glob("*")):
+        folders = [folder / source for source in SOURCES.get(bench, (bench,))]
+        for run in sorted(run for source in folders for run in source.glob("*")):
             corner = next((c for c in sorted(CORNERS, key=len, reverse=True)
                            if run.name == c or run.name.startswith(c + "_")), None)
             if corner is None:
@@ -204,7 +208,8 @@ def main():
     parser.add_argument("--no-sim", action="store_true", help="table from the last run's folders")
     args = parser.parse_args()
 
-    blocks = [bench for bench in COLUMNS if bench != "tracking"]
+    blocks = [source for bench in COLUMNS if bench != "tracking"
+              for source in SOURCES.get(bench, (bench,))]
     commands = {
         "build/corners": ["signoff", "sim", CONFIG, *blocks, "--schematic", "--samples", "0",
                           "--corner", ",".join(CORNERS), "-j", str(args.jobs),
