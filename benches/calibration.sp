@@ -22,7 +22,11 @@ cpa out 0 24p
 .control
 set num_threads=1
 save v(en) v(ready) v(out)
-tran 1n 18.5u 0 5n uic
+
+* stop once ready is high, because the buck then starts and its switching would take most of
+* the run; the record reaches past the 20 us limit in case ready comes late
+stop when v(ready) > 1.2
+tran 1n 22u 0 5n uic
 meas tran en_at when v(en)=0.9 rise=1
 meas tran ready_at when v(ready)=0.9 rise=1
 let done = (ready_at - en_at) * 1e6

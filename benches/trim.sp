@@ -70,7 +70,8 @@ iassist 0 out pwl(0 0 {t0} 0 {t0+0.2u} 8m {t0+1u} 8m {t0+1.08u} 16m {t0+1.24u} 0
 set num_threads=1
 save v(cmp) v(ready) v(out) i(vstage) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
-tran 1n 24u 0 5n uic
+* each pass ends 50 ns after its last window
+tran 1n 23.45u 0 5n uic
 meas tran ready_at when v(ready)=0.9 rise=1
 if ready_at > 17.9u
   echo "trim: search not done before the levels"
@@ -127,7 +128,7 @@ echo "window_ma_out0p9 = $window_text"
 * value set here, and the untrimmed figure is then left unprinted
 alterparam untrimmed=1
 reset
-tran 1n 11u 0 5n uic
+tran 1n 10.45u 0 5n uic
 let start = 5e-6
 let w1a = start + 1.08e-6
 let w1b = start + 1.24e-6
