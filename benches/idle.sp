@@ -20,6 +20,7 @@ cpa out 0 24p
 
 .control
 set num_threads=1
+option klu
 save v(ready) i(vsupply)
 tran 1n 20u 0 5n uic
 meas tran ready_at when v(ready)=0.9 rise=1

@@ -24,6 +24,7 @@ cpa pa 0 24p
 
 .control
 set num_threads=1
+option klu
 save v(env) v(out) v(vdd) i(vsupply) i(vload) v(ready)
 tran 0.2n 22u 0 1n uic
 meas tran ready_us when v(ready)=0.9 rise=1

@@ -33,6 +33,8 @@ cpa pa 0 24p
 
 .control
 set num_threads=1
+
+* the default solver stays, because klu moves this deck's efficiency by 0.3 points
 save v(env) v(out) v(vdd) i(vsupply) i(vload)
 tran 0.2n 8u 0 1n uic
 let isupply = -i(vsupply)

@@ -367,3 +367,34 @@ Doubling the comparator's second stage to speed it up gave 2.50 and 3.61 ns at s
 1.92 and 2.41 ns, because the gate of xq loads o1, the folded cascode's high-impedance node. The
 second stage is now smaller (2.1/0.35 um) and 1.34 and 1.49 ns. Its pull-down at 1.3 um moved
 the window's centre to -3.65 mV at ss_hot, so it is 1.54 um (-0.08 mV).
+
+Trim edges stepped over
+-----------------------
+
+The trim bench reads i(vstage) where cmp crosses 0.9 V while a 100 mA/us triangle sweeps the
+stage's current. With a 5 ns maximum step the solver sometimes takes the comparator's whole
+transition in one step of about 1.4 ns, and the measure then interpolates the current across 0.14
+mA. In the tt run of seed 7 two of the six trimmed edges fell in such steps and the other four in
+steps of 9 to 47 ps. A change of numerics moves which edges are caught. KLU moved down_1p4 by 0.11
+mA and dc_current_ma from 0.317 to 0.262 mA, and a 10 ns maximum step moved the centre at out 0.4 V
+by 0.24 mA. The worst of the 50 seeded runs, 0.465 mA against the 0.5 mA row, lies within this
+error.
+
+With ``chgtol=1e-16`` the truncation error catches every edge within 5 ps, and the trimmed figures
+then agree within 0.001 mA over 5 and 20 ns steps and both solvers. That costs 12 % more processor
+time at the 5 ns step and 13 % less at 20 ns. The figures move from the present ones, though
+(centre at out 0.4 V from -0.234 to -0.193 mA, window at out 0.9 V from 3.32 to 3.43 mA), and every
+seed's dc_current_ma would move with them. The option given in the control block did not reach the
+mid-scale pass after its ``reset``, so it belongs on a ``.option`` line. The bench keeps its step
+and the default solver until that move is taken as a change of its own.
+
+Efficiency over two switching cycles follows the numerics
+---------------------------------------------------------
+
+The efficiency of sine_code over its last two cycles at tt is 62.10 % as run (1 ns maximum step,
+reltol 1e-3), 62.95 % at a 0.5 ns step, 62.90 % at reltol 1e-4 and 62.40 % with KLU. The hysteretic
+loop's switching instants follow the numerics, and two cycles of the sine hold about 60 switching
+cycles, so the figure carries about half a point of scatter. The sine bench shows the same between
+cycle pairs of one run. Ending it at 21 us instead of 22 us gives 62.16 % and 18.32 mV against
+62.79 % and 18.99 mV. KLU kept the sine bench within 0.006 points and 0.003 mV at tt and ss_hot, so
+that bench runs on KLU, while sine_code and its record stay as they were.
