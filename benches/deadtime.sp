@@ -1,4 +1,4 @@
-newtrak power stage: dead times, delay, body diode, drive energy and ringing
+newtrak power stage: dead times, delay, body diode and ringing
 .include spice/bias.spice
 .include spice/power_stage.spice
 .param vout=0.6 period=100n toff=0.8u
@@ -6,12 +6,12 @@ newtrak power stage: dead times, delay, body diode, drive energy and ringing
 * supplies, one per instance
 vdb vddb 0 {vdd}
 vd1 vdd1 0 {vdd}
-vd4 vdd4 0 {vdd}
-vd5 vdd5 0 {vdd}
 
-* bias
+* bias, its unused outputs into diode loads
 xb vddb 0 vddb ib_la ib_hold ib_comp ib_drv bias
 xll ib_la ib_la vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlh ib_hold ib_hold vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlc ib_comp ib_comp vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switching stage into the inductor
 vcmp cmp 0 pulse(0 {vdd} 20n 100p 100p {period/2-100p} {period})
@@ -22,15 +22,6 @@ rbuck lm out 6.9
 rhold out oh 1
 vhold oh 0 {vout}
 chold out 0 24p
-
-* switching stage with lx open, for the drive energy
-xpe vdd5 0 cmp vdd5 ib_hold lxe oute power_stage
-voute oute 0 {vout}
-
-* idle stage with the same input, whose supply current the drive energy leaves out
-xpi vdd4 0 cmp 0 ib_comp lxi outi power_stage
-vlxi lxi 0 {vout}
-vouti outi 0 {vout}
 
 * threshold replicas, one finger of each switch
 vgr gr 0 pwl(0 0 1u 1.2)
@@ -93,12 +84,6 @@ echo "delay_rise_ns = $&delay_rise_ns"
 meas tran il_avg avg i(lbuck) from=0.62u to=0.72u
 let il_avg_ma = il_avg * 1e3
 echo "il_avg_ma = $&il_avg_ma"
-
-* drive energy per cycle, lx open, the lx wiring and junctions included
-meas tran q5 integ i(vd5) from=0.62u to=0.72u
-meas tran iq5 avg i(vd4) from=0.62u to=0.72u
-let e_cycle_pj = -(q5 - iq5 * 100n) * vdd_v * 1e12
-echo "e_cycle_pj = $&e_cycle_pj"
 
 * ringing after sw_en falls
 meas tran ring_pp_0_50n pp v(lx) from=0.802u to=0.85u

@@ -10,7 +10,7 @@ vd3 vdd3 0 {vdd}
 vd4 vdd4 0 {vdd}
 vd6 vdd6 0 {vdd}
 
-* bias, each output into a diode of the size that takes it in the deadtime bench
+* bias, its unused outputs into diode loads
 xb vddb 0 vddb ib_la ib_hold ib_comp ib_drv bias
 xll ib_la ib_la vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlh ib_hold ib_hold vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -36,6 +36,7 @@ def transistor_runs(folder):
     def first():
         found = {"deadtime": _run("benches/deadtime.sp", folder / "deadtime")}
         found["switches"] = _run("benches/switches.sp", folder / "switches")
+        found["drive"] = _run("benches/drive.sp", folder / "drive")
         found["comparator"] = _run("benches/comparator.sp", folder / "comparator")
         found["zout"] = _run("benches/zout.sp", folder / "zout", control=["set no_device_names"])
         found["bandwidth"] = {}
@@ -108,8 +109,9 @@ def parameters(found, vdd, folder):
     down = per_level("comparator", "delay_down_ns_cm{}", 1e-9)
     comparator = take("comparator", ["cal_centre_mv_cm0p9", "trim_step_mv"])
     stage = take("deadtime", ["dead_hs_to_ls_ns", "dead_ls_to_hs_ns", "delay_rise_ns",
-                              "delay_fall_ns", "e_cycle_pj", "diode_drop_v"])
+                              "delay_fall_ns", "diode_drop_v"])
     switches = take("switches", ["r_hs", "r_ls"])
+    drive = take("drive", ["e_cycle_pj"])
     slew = take("slew", ["rise_v_per_us", "fall_v_per_us"])
     classab = take("classab", ["amplitude_ma", "supply_step_ma", "ripple_rms_mv"])
     z_frequency, z_real, z_imag = output_impedance(folder)
@@ -143,7 +145,7 @@ def parameters(found, vdd, folder):
         "dead_low_to_high": stage["dead_ls_to_hs_ns"] * 1e-9,
         "r_high": switches["r_hs"],
         "r_low": switches["r_ls"],
-        "drive_energy": stage["e_cycle_pj"] * 1e-12,
+        "drive_energy": drive["e_cycle_pj"] * 1e-12,
         "diode_drop": stage["diode_drop_v"],
         "iq": take("idle", ["iq_ma"])["iq_ma"] * 1e-3,
     }

@@ -10,8 +10,9 @@ POLES = {0.2: 52e6, 0.45: 61e6, 0.7: 44e6}
 FIGURES = {
     "benches/deadtime.sp": {
         "dead_hs_to_ls_ns": 1.5, "dead_ls_to_hs_ns": 1.3, "delay_rise_ns": 1.8,
-        "delay_fall_ns": 0.5, "e_cycle_pj": 60.0, "diode_drop_v": 0.62},
+        "delay_fall_ns": 0.5, "diode_drop_v": 0.62},
     "benches/switches.sp": {"r_hs": 1.2, "r_ls": 0.8},
+    "benches/drive.sp": {"e_cycle_pj": 60.0},
     "benches/zout.sp": {
         **{f"l_eq_nh_out{level}": 60.0 for level in model_bench.LEVEL_NAMES},
         **{f"sense_gain_mv_per_ma_out{level}": 9.8 for level in model_bench.LEVEL_NAMES},
@@ -99,7 +100,8 @@ def test_parameters_from_the_blocks(tmp_path, fake):
     assert float(p.transfer(0.45)) == pytest.approx(1.96 * 0.45 + 0.01)
 
 
-@pytest.mark.parametrize("missing", ["diode_drop_v", "r_hs", "sense_offset_cal_mv_out0p9",
+@pytest.mark.parametrize("missing", ["diode_drop_v", "r_hs", "e_cycle_pj",
+                                     "sense_offset_cal_mv_out0p9",
                                      "sense_gain_mv_per_ma_out1p4"])
 def test_missing_block_figure_fails(tmp_path, fake, missing):
     fake(drop=[missing])

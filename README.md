@@ -233,7 +233,8 @@ search sees), bandwidth at out 0.4, 0.9 and 1.4 V with the PA's DC current carri
 out as the buck carries it in tracking, transfer (the static transfer with no DC load), slew,
 classab (a 16 MHz triangle of plus or minus 8 mA into out, for the class-AB supply law and a
 check of the impedance), noise, comparator, deadtime (with the body diode's drop at the
-corner), switches (the switch resistances), idle, and sine_code, the sine deck on transistors from the mid-scale code without the
+corner), switches (the switch resistances), drive (the drive energy a cycle), idle, and
+sine_code, the sine deck on transistors from the mid-scale code without the
 calibration. The model then runs the same sine from the same code, and the OFDM-like envelope of
 newtrak/envelopes.py (5 MHz, 8 dB PAR, 80 us, fixed seed) with its own search for the trim
 code. The output noise (about 0.1 mV rms to 10 MHz) is an estimate from
