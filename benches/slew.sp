@@ -16,7 +16,8 @@ cpa2 out 0 24p
 .control
 set num_threads=1
 save v(out) v(env)
-tran 0.05n 3u 0 0.2n
+* the record ends just after the falling step's window
+tran 0.05n 2.25u 0 0.2n
 let slope = deriv(v(out)) / 1e6
 meas tran rise_max max slope from=1u to=1.2u
 meas tran fall_min min slope from=2u to=2.2u
