@@ -367,3 +367,38 @@ Doubling the comparator's second stage to speed it up gave 2.50 and 3.61 ns at s
 1.92 and 2.41 ns, because the gate of xq loads o1, the folded cascode's high-impedance node. The
 second stage is now smaller (2.1/0.35 um) and 1.34 and 1.49 ns. Its pull-down at 1.3 um moved
 the window's centre to -3.65 mV at ss_hot, so it is 1.54 um (-0.08 mV).
+
+Divider units and their heads
+-----------------------------
+
+The comparator's dividers were redrawn at 1.41 um, the width that Magic's res_high_po generator
+draws. Each kit segment carries a head of about 220 ohm with a mismatch of its own, so a divider
+of unit segments matches worse than one resistor of the same area. With units of the low arm's
+3.05 kohm (12.06 um), the two dividers' ratios differed by 0.24 % sigma on 150 seeded pairs at
+tt (a divider deck of its own), against 0.196 % for the single 1.5 um resistors. The units are
+now 6.1 kohm (25.32 um), three in series for each upper arm and two in parallel for each low arm,
+which gives 0.194 %. The window, centre and trim step at tt are as they were, and the delays grew
+by 0.01 to 0.06 ns with the extra poly of the low arms.
+
+Comparator delay on the drawn cell
+----------------------------------
+
+On the extracted comparator the comparator bench resolves in 3.9 to 4.2 ns at tt, 4.0 to 4.5 ns at
+ff_hot and 4.4 to 4.9 ns at ss_hot (``signoff/comparator.toml``), against 1.3 to 1.8 ns on the
+schematic and the 3 ns budget. The schematic carries no wire load, and its delay rests on two
+small nodes. o1, the folded cascode's output, integrates the pair's current from 0.47 to 0.74 V
+away from its trip at tt, so its time grows about as the square root of its capacitance, and o2 is
+pulled up against about 15 uA. On the schematic at tt, 10 fF more on o1 costs 0.6 to 0.75 ns and
+10 fF on o2 0.54 ns.
+
+The first drawing, its rows in no order of the signal path, put about 50 fF of wire on o1 and on
+o2 and gave 10.5 ns at tt. With the signal path in adjacent rows and its trunks nearest the rows,
+o1 and o2 carried 17 to 20 fF and the delay was 5.5 to 5.9 ns. The fast nets now run on trunks
+over their own rows beside their devices, with their bars and tracks next to the devices, and the
+second stage sits below its mirror, so o1 carries 10 fF and o2 8 fF.
+
+The delay rows stay unmet. On the extracted netlist at 0.4 V, a 13 um divider capacitor for the
+55 fF of wire on each divider tap and the first two inverters at twice their width give 3.3 and
+3.5 ns at tt and 3.6 and 4.0 ns at ff_hot, and twice the first stage's current gains only 0.7 to
+1.0 ns for 0.23 mA more, so the layout alone does not reach 3 ns. The comparator needs a design
+pass with the drawn wire loads in its schematic, for instance a limit on o1's swing.

@@ -85,13 +85,19 @@ proc start_cell {name} {
       foreach group [row_groups $row] { foreach net $group { incr uses($net) } }
     }
     set x 0.0
-    foreach net [lsort [array names uses]] {
+    foreach net [near_last [array names uses]] {
       if {$uses($net) < 2 && [lsearch $ports $net] < 0} continue
+      if {[info exists inner_trunks] && [dict exists $inner_trunks $net]} continue
       set width [expr {[lsearch $wide_nets $net] >= 0 ? 4.0 : 0.8}]
       set trunk($net) [list [expr {$x + $width / 2}] $width]
       set x [expr {$x + $width + 1.0}]
     }
     set x_start [expr {$x + 3.0}]
+
+    # inner trunks run over the rows at their given distance from the rows' start
+    if {[info exists inner_trunks]} {
+      dict for {net offset} $inner_trunks { set trunk($net) [list [expr {$x_start + $offset}] 0.8] }
+    }
 
   }
   load $name -force
@@ -108,6 +114,7 @@ proc draw_bars {row} {
     if {[info exists ::trunk($net)]} {
       lassign $::trunk($net) tx tw
       lappend xs [expr {$tx - $tw / 2 - 0.3}]
+      if {$tx > $::x_start} { lappend xs [expr {$tx + $tw / 2 + 0.3}] }
       lappend ::attach($net) [list $y0 $y1]
     }
     set xs [lsort -real $xs]
@@ -126,6 +133,16 @@ proc add_bar {row net height} {
   lappend ::bar_order($row) $net
   set ::y [expr {$::y + $height + 0.5}]
 }
+# nets in sorted order, those of near_nets at the end in their own order (first with "first"),
+# so that their bars, tracks and trunks lie next to the devices
+proc near_last {nets {end last}} {
+  set nets [lsort -unique $nets]
+  if {![info exists ::near_nets]} { return $nets }
+  set near [lmap net $::near_nets { expr {[lsearch $nets $net] >= 0 ? $net : [continue]} }]
+  set far [lmap net $nets { expr {[lsearch $near $net] < 0 ? $net : [continue]} }]
+  if {$end eq "first"} { return [concat [lreverse $near] $far] }
+  return [concat $far $near]
+}
 proc bar_height {net} { return [expr {[lsearch $::wide_nets $net] >= 0 ? 3.5 : 0.6}] }
 
 proc draw_mos_row {row kind body items} {
@@ -142,10 +159,10 @@ proc draw_mos_row {row kind body items} {
     lappend gates $g
     set wmax [expr {max($wmax, $w)}]
   }
-  foreach net [lsort -unique $sd] { add_bar $row $net [bar_height $net] }
+  foreach net [near_last $sd] { add_bar $row $net [bar_height $net] }
   set yd [expr {$::y + 0.4}]
   set ::y [expr {$yd + $wmax + 1.3}]
-  foreach net [lsort -unique $gates] { add_bar $row.g $net 0.5 }
+  foreach net [near_last $gates first] { add_bar $row.g $net 0.5 }
   set yt [expr {$::y - 0.2}]
 
   set x $::x_start

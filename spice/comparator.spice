@@ -10,18 +10,30 @@ xpc vcas ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd
 xnc vcas vcas vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ puts the folding nodes near 0.25 V
 
 * input dividers
-xra1 sense da vss sky130_fd_pr__res_high_po w=1.5 l=81.8 $ 18 kohm, area for 0.18 % matching
-xrb1 da inp vss sky130_fd_pr__res_high_po w=1.5 l=12.9 $ 3.2 kohm, copy of xrb2 so both halves are the same
-xra2 inp tp vss sky130_fd_pr__res_high_po w=1.5 l=81.8
-xrb2 tp vss vss sky130_fd_pr__res_high_po w=1.5 l=12.9 $ trim and hysteresis currents enter here, about 1.6 mV at sense per 0.5 uA
-xra3 sref db vss sky130_fd_pr__res_high_po w=1.5 l=81.8
-xrb3 db inn vss sky130_fd_pr__res_high_po w=1.5 l=12.9
-xra4 inn tn vss sky130_fd_pr__res_high_po w=1.5 l=81.8
-xrb4 tn vss vss sky130_fd_pr__res_high_po w=1.5 l=12.9
+xra1a sense ra1_1 vss sky130_fd_pr__res_high_po w=1.41 l=25.32 $ 6.1 kohm units of 25.32 um as drawn, at 1.41 um, the width Magic draws; three in series for 18.3 kohm
+xra1b ra1_1 ra1_2 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xra1c ra1_2 da vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xrb1a da inp vss sky130_fd_pr__res_high_po w=1.41 l=25.32 $ two units in parallel for 3.05 kohm; units of half the length would add heads and leave the two dividers 0.24 % apart (sigma), not 0.19 %
+xrb1b da inp vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xra2a inp ra2_1 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xra2b ra2_1 ra2_2 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xra2c ra2_2 tp vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xrb2a tp vss vss sky130_fd_pr__res_high_po w=1.41 l=25.32 $ trim and hysteresis currents enter here, about 1.6 mV at sense per 0.5 uA
+xrb2b tp vss vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xra3a sref ra3_1 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xra3b ra3_1 ra3_2 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xra3c ra3_2 db vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xrb3a db inn vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xrb3b db inn vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xra4a inn ra4_1 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xra4b ra4_1 ra4_2 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xra4c ra4_2 tn vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xrb4a tn vss vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xrb4b tn vss vss sky130_fd_pr__res_high_po w=1.41 l=25.32
 
 * divider compensation
-xc1 sense inp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 300 fF, a little over the pair's gate, so a ramp reaches the pair without the 10 kohm lag
-xc3 sref inn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc1 inp sense sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 300 fF, a little over the pair's gate, so a ramp reaches the pair without the 10 kohm lag; top plate on the tap, so the bottom plate's wiring loads sense
+xc3 inn sref sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * trim dac
 xf16 sf ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
