@@ -397,8 +397,15 @@ o1 and o2 carried 17 to 20 fF and the delay was 5.5 to 5.9 ns. The fast nets now
 over their own rows beside their devices, with their bars and tracks next to the devices, and the
 second stage sits below its mirror, so o1 carries 10 fF and o2 8 fF.
 
-The delay rows stay unmet. On the extracted netlist at 0.4 V, a 13 um divider capacitor for the
-55 fF of wire on each divider tap and the first two inverters at twice their width give 3.3 and
-3.5 ns at tt and 3.6 and 4.0 ns at ff_hot, and twice the first stage's current gains only 0.7 to
-1.0 ns for 0.23 mA more, so the layout alone does not reach 3 ns. The comparator needs a design
-pass with the drawn wire loads in its schematic, for instance a limit on o1's swing.
+The layout alone did not reach 3 ns. With the wiring of one group of nets at a time taken out of
+the extracted netlist at tt, the divider taps inp and inn cost 0.57 ns, o1 and o2 1.3 to 1.5 ns,
+the inverter chain 0.65 ns and the mirror and folding nodes 0.4 ns. The taps' 56 fF of wire had
+upset the divider's compensation, and the fast nodes had no drive to spare. Variants tried on the
+extracted netlist at ss_hot, the worst corner then, gave 3.06 and 3.50 ns for a 14 um divider
+capacitor with the first two inverters doubled, 2.70 and 2.83 ns with the tail and sinks at 1.5
+times as well, but 3.00 ns at ff_hot on the falling edge. The design now has the tail and sinks at
+1.5 times (120 uA), xc1 and xc3 at 15 um (about 460 fF, the pair's gate and the taps' wire with
+about 100 fF over them as a lead), and xi1 and xi2 at twice their width. The extracted
+comparator resolves in 1.38 to 2.51 ns at the five corners (worst ff_hot, falling edge at 0.4 V)
+with its window at 30.8 to 32.7 mV, and draws 0.34 to 0.50 mA against 0.25 to 0.36 mA before
+(``signoff sim signoff/comparator.toml comparator``).
