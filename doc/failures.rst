@@ -420,3 +420,45 @@ cycles, so the figure carries about half a point of scatter. The sine bench show
 cycle pairs of one run. Ending it at 21 us instead of 22 us gives 62.16 % and 18.32 mV against
 62.79 % and 18.99 mV. KLU kept the sine bench within 0.006 points and 0.003 mV at tt and ss_hot, so
 that bench runs on KLU, while sine_code and its record stay as they were.
+
+Divider units and their heads
+-----------------------------
+
+The comparator's dividers were redrawn at 1.41 um, the width that Magic's res_high_po generator
+draws. Each kit segment carries a head of about 220 ohm with a mismatch of its own, so a divider
+of unit segments matches worse than one resistor of the same area. With units of the low arm's
+3.05 kohm (12.06 um), the two dividers' ratios differed by 0.24 % sigma on 150 seeded pairs at
+tt (a divider deck of its own), against 0.196 % for the single 1.5 um resistors. The units are
+now 6.1 kohm (25.32 um), three in series for each upper arm and two in parallel for each low arm,
+which gives 0.194 %. The window, centre and trim step at tt are as they were, and the delays grew
+by 0.01 to 0.06 ns with the extra poly of the low arms.
+
+Comparator delay on the drawn cell
+----------------------------------
+
+On the extracted comparator the comparator bench resolves in 3.9 to 4.2 ns at tt, 4.0 to 4.5 ns at
+ff_hot and 4.4 to 4.9 ns at ss_hot (``signoff/comparator.toml``), against 1.3 to 1.8 ns on the
+schematic and the 3 ns budget. The schematic carries no wire load, and its delay rests on two
+small nodes. o1, the folded cascode's output, integrates the pair's current from 0.47 to 0.74 V
+away from its trip at tt, so its time grows about as the square root of its capacitance, and o2 is
+pulled up against about 15 uA. On the schematic at tt, 10 fF more on o1 costs 0.6 to 0.75 ns and
+10 fF on o2 0.54 ns.
+
+The first drawing, its rows in no order of the signal path, put about 50 fF of wire on o1 and on
+o2 and gave 10.5 ns at tt. With the signal path in adjacent rows and its trunks nearest the rows,
+o1 and o2 carried 17 to 20 fF and the delay was 5.5 to 5.9 ns. The fast nets now run on trunks
+over their own rows beside their devices, with their bars and tracks next to the devices, and the
+second stage sits below its mirror, so o1 carries 10 fF and o2 8 fF.
+
+The layout alone did not reach 3 ns. With the wiring of one group of nets at a time taken out of
+the extracted netlist at tt, the divider taps inp and inn cost 0.57 ns, o1 and o2 1.3 to 1.5 ns,
+the inverter chain 0.65 ns and the mirror and folding nodes 0.4 ns. The taps' 56 fF of wire had
+upset the divider's compensation, and the fast nodes had no drive to spare. Variants tried on the
+extracted netlist at ss_hot, the worst corner then, gave 3.06 and 3.50 ns for a 14 um divider
+capacitor with the first two inverters doubled, 2.70 and 2.83 ns with the tail and sinks at 1.5
+times as well, but 3.00 ns at ff_hot on the falling edge. The design now has the tail and sinks at
+1.5 times (120 uA), xc1 and xc3 at 15 um (about 460 fF, the pair's gate and the taps' wire with
+about 100 fF over them as a lead), and xi1 and xi2 at twice their width. The extracted
+comparator resolves in 1.38 to 2.51 ns at the five corners (worst ff_hot, falling edge at 0.4 V)
+with its window at 30.8 to 32.7 mV, and draws 0.34 to 0.50 mA against 0.25 to 0.36 mA before
+(``signoff sim signoff/comparator.toml comparator``).
