@@ -12,7 +12,7 @@ set mos_table {
   xb3    pfet_01v8       8    4    8  s3     ib_comp vdd
   xb4    pfet_01v8       16   4    16 s4     ib_comp vdd
   xh     pfet_01v8       10   4    10 sh     ib_comp vdd
-  xpt    pfet_01v8       84   1    21 ptail  ib_comp vdd
+  xpt    pfet_01v8       56   1    14 ptail  ib_comp vdd
   xnb    nfet_01v8       1    2    1  nb     nb     vss
   xnc    nfet_01v8       0.5  8    1  vcas   vcas   vss
   xsf    nfet_01v8       1    0.15 1  sf     vdd    tn
@@ -26,8 +26,8 @@ set mos_table {
   xhd    nfet_01v8       1    0.15 1  sh     cal    vss
   xm3    pfet_01v8_lvt   48   1    12 fa     inn    ptail
   xm4    pfet_01v8_lvt   48   1    12 fb     inp    ptail
-  xsk3   nfet_01v8       48   2    6  fa     nb     vss
-  xsk4   nfet_01v8       48   2    6  fb     nb     vss
+  xsk3   nfet_01v8       32   2    4  fa     nb     vss
+  xsk4   nfet_01v8       32   2    4  fb     nb     vss
   xk3    nfet_01v8       8    0.5  2  ca     vcas   fa
   xk4    nfet_01v8       8    0.5  2  o1     vcas   fb
   xl3    pfet_01v8_lvt   8    0.5  2  ca     ca     vdd
@@ -36,8 +36,8 @@ set mos_table {
   xq3    pfet_01v8_lvt   2.1  0.35 1  d2     ca     vdd
   xd2    nfet_01v8       1.5  0.5  1  d2     d2     vss
   xq2    nfet_01v8       1.54 0.5  1  o2     d2     vss
-  xi1p   pfet_01v8       2    0.15 1  x1     o2     vdd
-  xi1n   nfet_01v8       1    0.15 1  x1     o2     vss
+  xi1p   pfet_01v8       3    0.15 1  x1     o2     vdd
+  xi1n   nfet_01v8       1.5  0.15 1  x1     o2     vss
   xi2p   pfet_01v8       4    0.15 1  x2     x1     vdd
   xi2n   nfet_01v8       2    0.15 1  x2     x1     vss
   xi3p   pfet_01v8       4    0.15 2  x3     x2     vdd
@@ -56,24 +56,24 @@ set mos_table {
 
 # poly resistors: name width l segments top bottom; every segment is one 6.1 kohm unit
 set res_table {
-  xra1   1p41 75.96 3  sense  da
-  xrb1a  1p41 25.32 1  inp    da
-  xrb1b  1p41 25.32 1  inp    da
-  xra2   1p41 75.96 3  inp    tp
-  xrb2a  1p41 25.32 1  vss    tp
-  xrb2b  1p41 25.32 1  vss    tp
-  xra3   1p41 75.96 3  sref   db
-  xrb3a  1p41 25.32 1  inn    db
-  xrb3b  1p41 25.32 1  inn    db
-  xra4   1p41 75.96 3  inn    tn
-  xrb4a  1p41 25.32 1  vss    tn
-  xrb4b  1p41 25.32 1  vss    tn
+  xra1   2p85 157.23 3  sense  da
+  xrb1a  2p85 52.41 1  inp    da
+  xrb1b  2p85 52.41 1  inp    da
+  xra2   2p85 157.23 3  inp    tp
+  xrb2a  2p85 52.41 1  vss    tp
+  xrb2b  2p85 52.41 1  vss    tp
+  xra3   2p85 157.23 3  sref   db
+  xrb3a  2p85 52.41 1  inn    db
+  xrb3b  2p85 52.41 1  inn    db
+  xra4   2p85 157.23 3  inn    tn
+  xrb4a  2p85 52.41 1  vss    tn
+  xrb4b  2p85 52.41 1  vss    tn
 }
 
 # mim capacitors: name w l top bottom
 set cap_table {
-  xc1    15   15   inp   sense
-  xc3    15   15   inn   sref
+  xc1    18   18   inp   sense
+  xc3    18   18   inn   sref
 }
 
 # unit sources, bottom row first; point symmetric about xb0 in the middle

@@ -3,37 +3,37 @@
 * bias
 * unit groups are m copies of one w=1 finger, because pfet_01v8 with a total w of 4 and l of 2 or more has no valid model here
 xpb ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 $ 20 units, one unit gives a twentieth of ib_comp
-xpt ptail ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=84 nf=21 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ about 120 uA tail, for the gm that the drawn cell's 10 fF on o1 and o2 costs
+xpt ptail ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=56 nf=14 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ about 80 uA tail
 xpn nb ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc vcas ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 xnc vcas vcas vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ puts the folding nodes near 0.25 V
 
 * input dividers
-xra1a sense ra1_1 vss sky130_fd_pr__res_high_po w=1.41 l=25.32 $ 6.1 kohm units of 25.32 um as drawn, at 1.41 um, the width Magic draws; three in series for 18.3 kohm
-xra1b ra1_1 ra1_2 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xra1c ra1_2 da vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xrb1a da inp vss sky130_fd_pr__res_high_po w=1.41 l=25.32 $ two units in parallel for 3.05 kohm; units of half the length would add heads and leave the two dividers 0.24 % apart (sigma), not 0.19 %
-xrb1b da inp vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xra2a inp ra2_1 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xra2b ra2_1 ra2_2 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xra2c ra2_2 tp vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xrb2a tp vss vss sky130_fd_pr__res_high_po w=1.41 l=25.32 $ trim and hysteresis currents enter here, about 1.6 mV at sense per 0.5 uA
-xrb2b tp vss vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xra3a sref ra3_1 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xra3b ra3_1 ra3_2 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xra3c ra3_2 db vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xrb3a db inn vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xrb3b db inn vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xra4a inn ra4_1 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xra4b ra4_1 ra4_2 vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xra4c ra4_2 tn vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xrb4a tn vss vss sky130_fd_pr__res_high_po w=1.41 l=25.32
-xrb4b tn vss vss sky130_fd_pr__res_high_po w=1.41 l=25.32
+xra1a sense ra1_1 vss sky130_fd_pr__res_high_po w=2.85 l=52.41 $ 6.1 kohm units as drawn, at 2.85 um, a width Magic draws; four times the area of 1.41 um units, because the two dividers' ratio mismatch sets how far the trimmed centre moves from out 0.9 to 0.4 and 1.4 V (0.5 mA/V on 1.41 um units); three in series for 18.3 kohm
+xra1b ra1_1 ra1_2 vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xra1c ra1_2 da vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xrb1a da inp vss sky130_fd_pr__res_high_po w=2.85 l=52.41 $ two units in parallel for 3.05 kohm; units of half the length would add heads and leave the two dividers 0.24 % apart (sigma), not 0.19 %
+xrb1b da inp vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xra2a inp ra2_1 vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xra2b ra2_1 ra2_2 vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xra2c ra2_2 tp vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xrb2a tp vss vss sky130_fd_pr__res_high_po w=2.85 l=52.41 $ trim and hysteresis currents enter here, about 1.6 mV at sense per 0.5 uA
+xrb2b tp vss vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xra3a sref ra3_1 vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xra3b ra3_1 ra3_2 vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xra3c ra3_2 db vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xrb3a db inn vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xrb3b db inn vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xra4a inn ra4_1 vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xra4b ra4_1 ra4_2 vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xra4c ra4_2 tn vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xrb4a tn vss vss sky130_fd_pr__res_high_po w=2.85 l=52.41
+xrb4b tn vss vss sky130_fd_pr__res_high_po w=2.85 l=52.41
 
 * divider compensation
-xc1 inp sense sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 460 fF, the pair's gate and the drawn tap's 56 fF of wiring with about 100 fF over them, a lead that takes back part of the drawn cell's delay; top plate on the tap, so the bottom plate's wiring loads sense
-xc3 inn sref sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xc1 inp sense sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ about 660 fF, the pair's gate and the drawn tap's wiring and divider bodies with about 200 fF over them, a lead that takes back part of the drawn cell's delay; top plate on the tap, so the bottom plate's wiring loads sense
+xc3 inn sref sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * trim dac
 xf16 sf ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
@@ -62,8 +62,8 @@ xm3 fa inn ptail ptail sky130_fd_pr__pfet_01v8_lvt l=1 w=48 nf=12 ad=7.54 as=7.5
 xm4 fb inp ptail ptail sky130_fd_pr__pfet_01v8_lvt l=1 w=48 nf=12 ad=7.54 as=7.54 pd=56.42 ps=56.42
 
 * folded cascode
-xsk3 fa nb vss vss sky130_fd_pr__nfet_01v8 l=2 w=48 nf=6 ad=8.7 as=8.7 pd=62.61 ps=62.61 $ the whole tail, so no branch starves; l=2 for matching at 0.19 V of vdsat
-xsk4 fb nb vss vss sky130_fd_pr__nfet_01v8 l=2 w=48 nf=6 ad=8.7 as=8.7 pd=62.61 ps=62.61
+xsk3 fa nb vss vss sky130_fd_pr__nfet_01v8 l=2 w=32 nf=4 ad=5.8 as=5.8 pd=41.74 ps=41.74 $ the whole tail, so no branch starves; l=2 for matching at 0.19 V of vdsat
+xsk4 fb nb vss vss sky130_fd_pr__nfet_01v8 l=2 w=32 nf=4 ad=5.8 as=5.8 pd=41.74 ps=41.74
 xk3 ca vcas fa vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xk4 o1 vcas fb vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xl3 ca ca vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short, for a fast o1; larger ones cost more delay than the offset they save
@@ -76,8 +76,8 @@ xd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1.5 nf=1 ad=0.44 as=0.44 pd=3.
 xq2 o2 d2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1.54 nf=1 ad=0.45 as=0.45 pd=3.66 ps=3.66 $ 3 % over xd2, for the short xq's higher current at o2's trip; the centre moves about 0.25 mV per %
 
 * output buffer
-xi1p x1 o2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the first cut, for the drawn x1's 18 fF
-xi1n x1 o2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1p x1 o2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times the first cut, for the drawn x1's 18 fF
+xi1n x1 o2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xi2p x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi2n x2 x1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi3p x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
