@@ -66,6 +66,10 @@ iassist 0 out pwl(0 0 {t0} 0 {t0+0.2u} 8m {t0+1u} 8m {t0+1.08u} 16m {t0+1.24u} 0
 + {t0+2u} 8m {t0+2.2u} 18m {t0+3u} 18m {t0+3.08u} 26m {t0+3.24u} 10m {t0+3.4u} 26m {t0+3.48u} 18m
 + {t0+4u} 18m {t0+4.2u} 28m {t0+5u} 28m {t0+5.08u} 36m {t0+5.24u} 20m {t0+5.4u} 36m {t0+5.48u} 28m {t0+6u} 28m)
 
+* the levels are read where cmp crosses, so the truncation error must catch each edge: with the
+* default charge tolerance a step of over 1 ns can take a whole edge and the figure moves by 0.1 mA
+.option chgtol=1e-16
+
 .control
 set num_threads=1
 
@@ -74,7 +78,7 @@ set num_threads=1
 save v(cmp) v(ready) v(out) i(vstage) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
 * each pass ends 50 ns after its last window
-tran 1n 23.45u 0 5n uic
+tran 1n 23.45u 0 20n uic
 meas tran ready_at when v(ready)=0.9 rise=1
 if ready_at > 17.9u
   echo "trim: search not done before the levels"
@@ -131,7 +135,7 @@ echo "window_ma_out0p9 = $window_text"
 * value set here, and the untrimmed figure is then left unprinted
 alterparam untrimmed=1
 reset
-tran 1n 10.45u 0 5n uic
+tran 1n 10.45u 0 20n uic
 let start = 5e-6
 let w1a = start + 1.08e-6
 let w1b = start + 1.24e-6
