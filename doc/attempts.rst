@@ -219,3 +219,53 @@ tried on zout and stability alone. It took L_eq at ss_hot down by about 11 %, bu
 margin at ff_cold and out 0.4 V from 61.9 to 56.1 degrees on the stage before the ff_hot
 loop-gain fix. After that fix the worst margin is already near the 55-degree budget, so it was
 not taken.
+
+dc_current_trimmed on the drawn comparator
+------------------------------------------
+
+The row of ``signoff/comparator.toml`` holds the trim bench's residual to 0.5 mA on 10 seeds at
+each corner, with the drawn comparator extracted and the other blocks as schematics. The trim
+range is 16 codes either way of mid-scale, 1.48 mV a code at sense at ss_cold and 1.62 mV at
+ff_hot, so about 24 mV. On the schematic the offset the search must take out spans codes 2 to
+23 over the 50 runs of ``signoff/newtrak.toml``. With the drawn comparator the same bench needs
+codes beyond both ends on a few seeds, at every corner on some designs and at ss_cold on the last
+one. The residual's other large term is the slope of the trimmed centre from out 0.4 to 1.4 V,
+which the two dividers' ratio mismatch sets. Every run below is the trim bench on 50 seeded runs
+with ``signoff sim`` at the five corners, after the delay rows were met on the drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Attempt
+     - What was tried
+     - Figure
+     - Run
+   * - 1
+     - Tail and sinks at 1.5 times, divider capacitors at 15 um, the first two inverters
+       doubled, dividers of 1.41 um units.
+     - 7 of 50 runs out: seeds 1, 3 and 4 need codes beyond 0 and 31 (3.0 mA at ss_cold
+       seed 3). In ``signoff/newtrak.toml`` with the drawn comparator, ss_cold seed 7 gives
+       0.508 mA, and with its schematic ff_hot seed 1 gives 0.56 mA, where the centre moves
+       0.52 mA from out 0.4 to 1.4 V.
+     - ``trim`` in both configurations, with the drawn and the schematic comparator.
+   * - 2
+     - Tail and sinks as before, divider capacitors at 16 um, the first inverter at three
+       times, dividers of 1.41 um units.
+     - All 50 runs within 0.45 mA in the comparator's configuration, but 7 of 50 out in
+       ``signoff/newtrak.toml`` with the drawn comparator (ss_cold seed 4 at code 0, 3.45 mA).
+     - ``trim`` in both configurations.
+   * - 3
+     - As attempt 2 with dividers of 2.85 um units (four times the area) and divider
+       capacitors at 18 um. Quadrupling the dividers' area alone took the worst slope from 0.52
+       to 0.25 mA/V on the schematic at ff_hot.
+     - 49 of 50 within 0.5 mA: ss_cold seed 7 sits at code 0 and gives 0.544 mA. In
+       ``signoff/newtrak.toml`` with the drawn comparator, ss_cold seeds 1 and 6 end at codes 0
+       and 31 (0.524 and 0.629 mA), while with its schematic all 50 runs are within 0.441 mA.
+     - ``trim`` in both configurations; the design as landed.
+
+The row stands in ``signoff/pending`` with the third attempt's figure. Loading the lvt mirror at
+L = 1 um, which halves its share of the offset, was also tried and gave 3.2 to 5.3 ns of delay on
+the drawn cell, so it was not taken. The mend is a wider trim range, a sixth bit or a larger step
+with the residual's slope kept small, or a comparator whose lvt pair and mirror carry less
+offset without the delay they cost here.

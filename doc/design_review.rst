@@ -305,7 +305,10 @@ design, DR-28 to DR-33 faults in the plan.
        their layouts go wrong.
      - Each drawn block's configuration also bounds the block's own extracted figures, and each
        new cell carries a layout fault that one of them catches.
-     - Not covered yet: the comparator, power stage and bias are not drawn.
+     - The comparator's window and delay rows and the bias's four current rows, in
+       ``signoff/comparator.toml`` and ``signoff/bias.toml`` on the extracted cells, with the
+       layout faults ``comparator_o1_wire`` (delay) and ``bias_mirror_gate`` (ib_drv). The power
+       stage is not drawn yet.
    * - DR-31
      - serious
      - Three more configurations and the feed-mirror fault's five model benches would take CI
@@ -327,5 +330,7 @@ design, DR-28 to DR-33 faults in the plan.
      - minor
      - The comparator's divider resistors are 1.5 um wide, which Magic's res_high_po generator
        does not draw, and LVS does not compare resistor bodies.
-     - 1.41 um in the schematic and the layout.
-     - Not covered yet: the comparator is not drawn.
+     - Widths that Magic's generator draws in the schematic and the layout: 1.41 um units
+       first, then 2.85 um units of four times the area for the trimmed centre's slope.
+     - LVS in ``signoff/comparator.toml``; the ``comparator`` bench at tt before and after
+       (window 31.6 mV and trim step 1.57 mV a code both times).
