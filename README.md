@@ -31,9 +31,9 @@ the comparator's offset, so the buck and not the class-AB stage carries the DC l
 | Linear amplifier | in `linear_stage` | spice/linear_amplifier.spice | vdd vss env out outs ib_la ib_hold gp gn |
 | Current sense | in `linear_stage` | spice/current_sense.spice | vdd vss gp gn out cal sense sref |
 | Linear stage | `linear_stage` | spice/linear_stage.spice, layout/linear_stage.tcl | vdd vss env out outs ib_la ib_hold cal sense sref |
-| Comparator | `comparator` | spice/comparator.spice | vdd vss sense sref trim0..trim4 cal ib_comp cmp |
+| Comparator | `comparator` | spice/comparator.spice, layout/comparator.tcl | vdd vss sense sref trim0..trim4 cal ib_comp cmp |
 | Power stage | `power_stage` | spice/power_stage.spice | vdd vss cmp sw_en ib_drv lx out |
-| Bias | `bias` | spice/bias.spice | vdd vss en ib_la ib_hold ib_comp ib_drv |
+| Bias | `bias` | spice/bias.spice, layout/bias.tcl | vdd vss en ib_la ib_hold ib_comp ib_drv |
 | Calibration logic | | rtl/calibration.sv, rtl/wrapper.v, spice/calibration_logic.spice | clk en cmp buck_en trim[4:0] cal sw_en ready |
 | Top | | spice/newtrak.spice | vdd vss env out lx en clk buck_en ready |
 
@@ -80,16 +80,22 @@ A Systematic Approach", ETRI Journal).
 The comparator has one pfet_01v8_lvt pair, its n-well on the common source, behind matched
 res_high_po dividers of 0.5 on sense and sref, so the pair sees 0.2 to 0.7 V over the whole
 output range and its offset does not move from one pair to another. A folded cascode and a
-second stage whose pull-down copies a replica at the mirror's gate make it resolve in 0.8 to
-1.8 ns on a 4 mV/ns ramp. The second stage is small (2.1/0.35 um), because its gate loads the
+second stage whose pull-down copies a replica at the mirror's gate make it resolve in 0.96 to
+2.21 ns on a 4 mV/ns ramp as drawn and extracted. The dividers are unit segments of 6.1 kohm
+(2.85 by 52.41 um), whose area sets how far the trimmed centre moves over the output range, and
+their 660 fF capacitors to sense and sref carry the pair's gate and the taps' wiring with about
+200 fF to spare, a lead that takes back part of the drawn cell's delay. The second stage is small (2.1/0.35 um), because its gate loads the
 folded cascode's output, and its pull-down's width sets the window's centre. The trim DAC and
-the hysteresis enter as currents at the low taps of the dividers. The trim step is 1.6 mV at sense (plus or minus 24 mV of range), not 1 mV, because the
+the hysteresis enter as currents at the low taps of the dividers. The trim step is 1.6 mV at
+sense (plus or minus 24 mV of range), not 1 mV, because the
 pair, sinks and mirror that still resolve in under 3 ns leave about 10 mV sigma of untrimmed
 offset at sense, which a 15 mV range would not cover. Ten units of hysteresis current give a
 window of 32 mV at sense. The sense gain is about 10 mV/mA at DC and at the ripple's frequency
 alike, so the window is about 3 mA of linear-stage current, to which the loop delay adds the
-inductor's slope times the delay on each edge. A 60 mV window, the first choice, switched at about 16 MHz but left the model's tracking
-error on the OFDM-like envelope at 30.7 mV at ss_hot (doc/attempts.rst).
+inductor's slope times the delay on each edge. A 60 mV window, the first choice, switched at
+about 16 MHz but left the model's tracking error on the OFDM-like envelope at 30.7 mV at ss_hot
+(doc/attempts.rst). The range is too narrow for the drawn comparator: its extracted netlist
+needs codes beyond both ends on a few seeded runs (signoff/pending).
 
 The input pair is fed from the bias block's constant-gm loop alone, so its weak-inversion gm
 moves less from cold to hot than a current with the threshold branch in it. Miller compensation
@@ -108,13 +114,14 @@ under 3.4 ns and within 0.91 ns of each other at the eleven corners (see the blo
 
 ## Results
 
-Figures from `signoff run signoff/newtrak.toml` on this revision: the linear stage is the
-extracted layout (Magic's capacitance extraction with its parallel fingers merged, see
-`scripts/reduce_extracted.py`), and the comparator, power stage, bias and logic buffers are
-schematics with their estimated wire loads. The corners are the kit's (tt, ss_cold, ss_hot,
-ff_cold, ff_hot), with 10 fixed mismatch seeds a corner on the trim bench. signoff prints the
-status of such a mixed netlist as "met on the schematic", because three of the four cells have
-no layout.
+Figures from `signoff run signoff/newtrak.toml` on this revision: the linear stage and the bias
+are extracted layouts (Magic's capacitance extraction with its parallel fingers merged, see
+`scripts/reduce_extracted.py`), and the comparator, power stage and logic buffers are
+schematics with their estimated wire loads. The comparator is drawn, but the whole circuit
+keeps its schematic until its trim range is widened (signoff/pending, comparator_in_newtrak).
+The corners are the kit's (tt, ss_cold, ss_hot, ff_cold, ff_hot), with 10 fixed mismatch seeds
+a corner on the trim bench. signoff prints the status of such a mixed netlist as "met on the
+schematic", because two of the four cells are not extracted there.
 
 | Row | Limit | tt | Worst (corner) | Bench | State |
 | --- | --- | --- | --- | --- | --- |
@@ -285,6 +292,12 @@ current at the corner, and it runs at the five corners only, because each run ta
 long as a sine. The loop delay table adds the
 comparator's delay on its 4 mV/ns ramp at each level to the power stage's delay on the same
 edge, and its budget is 4 ns on each edge with the edges within 1 ns.
+
+`make corners` was not run on this revision. The comparator's and the loop delay's tables below
+are those of the previous revision's comparator, before its dividers, divider capacitors and
+first inverters were resized for the drawn cell, and the power stage's table is that of its
+deadtime bench before the bench was split into the deadtime, switches and drive decks. The
+drawn comparator's own figures at the five corners are in Drawn comparator.
 
 <!-- corners:begin -->
 Generated by `make corners` (scripts/corners.py) from `signoff sim corners/blocks.toml` on the schematics, every run at its corner with no mismatch. A run that gave no figure is listed with the first error in its log.
@@ -460,6 +473,59 @@ this revision).
 
 The picture is rendered from the GDS by scripts/layout_png.py (`make layout-png`).
 
+### Drawn comparator
+
+layout/comparator.tcl draws the comparator from the kit's generators in the same rows as the
+linear stage, with the drawing procs of layout/rows.tcl. The lvt input pair is a common centroid
+over two rows in one n-well tied to the tail, with dummies at both ends. The 20 divider segments
+of sense and sref form one array, the two sides alternating segment by segment in chain order,
+with a dummy at each end. The 86 unit sources of the bias, trim DAC and hysteresis (pfet_01v8,
+1/4 um) form one array of three rows, point-symmetric about the single unit of bit 0, which the
+script checks group by group. The folding sinks, cascodes and mirror loads are interdigitated
+with end dummies, and the two divider capacitors sit side by side. The signal path from the
+mirror to cmp takes adjacent rows, and its nets run on trunks over their own rows, so o1
+carries 10 fF of wire and o2 8 fF. The cell is 221.9 by 323.2 um (71,714 um2,
+`comparator.area_um2`) and its wiring adds 1.98 pF (`comparator.wiring_fF`).
+
+signoff/comparator.toml checks DRC in both decks, LVS and the extraction, and holds the trim
+bench's residual on the drawn comparator (the locked row, 10 seeds at each corner) together with
+rows of the project's own on the comparator bench: the window at out 0.4, 0.9 and 1.4 V within
+28 to 36 mV, and the delay on each edge at each level at most 3 ns. On the extracted cell the
+window is 30.4 to 32.4 mV and the delay 0.96 to 2.21 ns at the five corners (worst ff_hot,
+falling edge at 0.4 V), and 49 of the 50 trim runs are within 0.5 mA. At ss_cold seed 7 the
+search ends at code 0 and leaves 0.544 mA, so that row stands in signoff/pending with three
+attempts in doc/attempts.rst. The planted fault tests/faults/comparator_o1_wire.patch runs o1
+out and down the cell's edge on met1, about 30 fF more, which LVS does not see. The falling
+delay at 0.4 V then reaches 4.82 ns at ff_hot and exceeds 3 ns at four corners. These figures
+come from `signoff sim signoff/comparator.toml` on this revision.
+
+![Layout of the comparator](doc/figures/comparator_layout.png)
+
+### Drawn bias
+
+layout/bias.tcl draws the bias the same way. The constant-gm pair is a 3 x 3 common centroid of
+20/2 um units with xm1 in the middle, beside the nb output mirror (xnb, xo2, xo3 and xo4 in 2 um
+fingers) as a 3 x 11 array point-symmetric about its middle finger. The PMOS mirrors and the
+feed mirror are interdigitated with dummies at both ends, and the loop resistors are unit
+segments (four of 33.67 um for 32 kohm and ten of 34.4 um for 82 kohm, at 1.41 um) with a dummy
+at each end. The schematic carries the same segments, so the four output currents of the
+schematic moved by less than 0.4 % at the five corners. The cell is 127.1 by 272.4 um
+(34,629 um2, `bias.area_um2`) and its wiring adds 1.14 pF (`bias.wiring_fF`).
+
+signoff/bias.toml holds the locked start-up row on the extracted bias and bounds each of the four
+output currents in rows of the project's own, from the spread that `make corners` records over
+the eleven corners, about 5 % wider: ib_la 6.8 to 15.7 uA, ib_hold 9.5 to 15.5 uA, ib_comp and
+ib_drv 8.0 to 13.0 uA. The extracted bias settles in 0.20 to 0.58 us after a 1 us ramp, and its
+currents lie within 0.6 % of the schematic's. The planted fault tests/faults/bias_mirror_gate.patch
+draws xo4 on the feed mirror's gate, so ib_drv copies ib_la and reads 6.64 uA at ss_cold and 14.3
+uA at ff_hot. signoff simulates only an extracted netlist that matches the schematic, so that
+patch also empties the configuration's `extracted` and the rows run on signoff's own extraction
+of the faulty layout. In signoff/newtrak.toml the bias is simulated extracted, and its three
+planted faults there (the two kicks and the feed mirror) are made in its schematic and its
+drawing alike, rebuilt by `make extract`.
+
+![Layout of the bias](doc/figures/bias_layout.png)
+
 ### Laid-out calibration logic
 
 flow/run.sh takes rtl/calibration.sv through the kit's OpenROAD flow scripts for sky130hd, with
@@ -478,21 +544,22 @@ sampled on the falling edge.
 ## Running
 
     make sim       # whole-circuit sine bench at tt on the extracted linear stage, and doc/figures/sine_tt.png
-    make layout    # the drawn linear stage, build/layout/linear_stage.gds
-    make extract   # Magic's extraction of it with the parallel fingers merged, for the simulations
+    make layout    # every drawn cell (linear stage, comparator, bias), build/layout/CELL.gds
+    make extract   # Magic's extraction of each with the parallel fingers merged, for the simulations
     make corners   # block benches at the five and the six crossed corners, into the table above
     make flow      # the calibration logic through the OpenROAD flow, into build/flow
     make datasheet # doc/datasheet.rst's tables and curves from the last signoff run of both configurations
     make test      # venv, logic library, kit netlists, layout, pytest, then signoff run on every configuration
 
 `make datasheet RUN="..."` names the run in the tables and the curves. `make signoff` runs the
-configurations side by side, each block's own on one core and signoff/newtrak.toml on the rest, and leaves each one's log
-and time in build/signoff, from which `python3 scripts/cpu_table.py "RUN"` writes the
+configurations side by side, each on a share of the cores that follows its work (six eighths for
+signoff/newtrak.toml, three for the comparator's 50 trim runs, one for each of the others), and
+leaves each one's log and time in build/signoff, from which `python3 scripts/cpu_table.py "RUN"` writes the
 processor-time table below.
 `make sim CORNER=ss_hot` runs another corner. Single benches run with
 `signoff sim signoff/newtrak.toml BENCH --corner tt`. The zout bench reads device currents by
-name and needs `--schematic`. `make layout-png` renders doc/figures/linear_stage_layout.png
-from the GDS with the klayout module of `$PYTHON_EXE`.
+name and needs `--schematic`. `make layout-png` renders doc/figures/CELL_layout.png of
+every drawn cell from its GDS with the klayout module of `$PYTHON_EXE`.
 
 ## Tools
 
@@ -504,7 +571,7 @@ from the GDS with the klayout module of `$PYTHON_EXE`.
   Magic's device generators.
 - OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and KLayout, which lay out the
   calibration logic.
-- Magic and Netgen, which draw, extract and match the linear stage, and KLayout, whose sky130
+- Magic and Netgen, which draw, extract and match the linear stage, the comparator and the bias, and KLayout, whose sky130
   deck checks its DRC.
 - Python 3.11 with numpy, scipy, matplotlib and pytest, pinned in requirements.txt. Every package
   that the project names is served by PyPI here.
