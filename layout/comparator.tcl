@@ -36,10 +36,10 @@ set mos_table {
   xq3    pfet_01v8_lvt   2.1  0.35 1  d2     ca     vdd
   xd2    nfet_01v8       1.5  0.5  1  d2     d2     vss
   xq2    nfet_01v8       1.54 0.5  1  o2     d2     vss
-  xi1p   pfet_01v8       3    0.15 1  x1     o2     vdd
-  xi1n   nfet_01v8       1.5  0.15 1  x1     o2     vss
-  xi2p   pfet_01v8       4    0.15 1  x2     x1     vdd
-  xi2n   nfet_01v8       2    0.15 1  x2     x1     vss
+  xi1p   pfet_01v8       1    0.15 1  x1     o2     vdd
+  xi1n   nfet_01v8       0.5  0.15 1  x1     o2     vss
+  xi2p   pfet_01v8       2    0.15 1  x2     x1     vdd
+  xi2n   nfet_01v8       1    0.15 1  x2     x1     vss
   xi3p   pfet_01v8       4    0.15 2  x3     x2     vdd
   xi3n   nfet_01v8       2    0.15 1  x3     x2     vss
   xi4p   pfet_01v8       12   0.15 4  cmp    x3     vdd
@@ -72,8 +72,8 @@ set res_table {
 
 # mim capacitors: name w l top bottom
 set cap_table {
-  xc1    18   18   inp   sense
-  xc3    18   18   inn   sref
+  xc1    13   13   inp   sense
+  xc3    13   13   inn   sref
 }
 
 # unit sources, bottom row first; point symmetric about xb0 in the middle

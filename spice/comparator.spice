@@ -32,8 +32,8 @@ xrb4a tn vss vss sky130_fd_pr__res_high_po w=2.85 l=52.41
 xrb4b tn vss vss sky130_fd_pr__res_high_po w=2.85 l=52.41
 
 * divider compensation
-xc1 inp sense sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ about 660 fF, the pair's gate and the drawn tap's wiring and divider bodies with about 200 fF over them, a lead that takes back part of the drawn cell's delay; top plate on the tap, so the bottom plate's wiring loads sense
-xc3 inn sref sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xc1 inp sense sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 350 fF, a little over the pair's gate and the dividers' bodies at the tap, so a ramp reaches the pair without the 10 kohm lag; top plate on the tap, so the bottom plate's wiring loads sense
+xc3 inn sref sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * trim dac
 xf16 sf ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
@@ -76,10 +76,10 @@ xd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1.5 nf=1 ad=0.44 as=0.44 pd=3.
 xq2 o2 d2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1.54 nf=1 ad=0.45 as=0.45 pd=3.66 ps=3.66 $ 3 % over xd2, for the short xq's higher current at o2's trip; the centre moves about 0.25 mV per %
 
 * output buffer
-xi1p x1 o2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times the first cut, for the drawn x1's 18 fF
-xi1n x1 o2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xi2p x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi2n x2 x1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1p x1 o2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n x1 o2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi2p x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2n x2 x1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi3p x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xi3n x3 x2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi4p cmp x3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
