@@ -220,18 +220,17 @@ margin at ff_cold and out 0.4 V from 61.9 to 56.1 degrees on the stage before th
 loop-gain fix. After that fix the worst margin is already near the 55-degree budget, so it was
 not taken.
 
-dc_current_trimmed on the drawn comparator
-------------------------------------------
+The drawn comparator
+--------------------
 
-The row of ``signoff/comparator.toml`` holds the trim bench's residual to 0.5 mA on 10 seeds at
-each corner, with the drawn comparator extracted and the other blocks as schematics. The trim
-range is 16 codes either way of mid-scale, 1.48 mV a code at sense at ss_cold and 1.62 mV at
-ff_hot, so about 24 mV. On the schematic the offset the search must take out spans codes 2 to
-23 over the 50 runs of ``signoff/newtrak.toml``. With the drawn comparator the same bench needs
-codes beyond both ends on a few seeds, at every corner on some designs and at ss_cold on the last
-one. The residual's other large term is the slope of the trimmed centre from out 0.4 to 1.4 V,
-which the two dividers' ratio mismatch sets. Every run below is the trim bench on 50 seeded runs
-with ``signoff sim`` at the five corners, after the delay rows were met on the drawn cell.
+``signoff/comparator.toml`` holds the drawn comparator to the trim bench's residual (0.5 mA on 10
+seeds at each corner, the locked row) and to rows of the project's own on the comparator bench,
+among them the delay on each edge at out 0.4, 0.9 and 1.4 V, at most 3 ns. On the extracted cell
+of the first sizes the delay is 3.7 to 5.0 ns, against 1.1 to 1.9 ns on the schematic, because the
+schematic carries no wire on o1, o2, the divider taps or the inverter chain. The trim range is 16
+codes either way of mid-scale, 1.48 mV a code at sense at ss_cold and 1.62 mV at ff_hot, so about
+24 mV, and with the extracted cell the search runs out of codes on a few seeds. Every run below
+is ``signoff sim`` at the five corners, the trim bench on its 50 seeded runs.
 
 .. list-table::
    :header-rows: 1
@@ -242,30 +241,40 @@ with ``signoff sim`` at the five corners, after the delay rows were met on the d
      - Figure
      - Run
    * - 1
-     - Tail and sinks at 1.5 times, divider capacitors at 15 um, the first two inverters
-       doubled, dividers of 1.41 um units.
-     - 7 of 50 runs out: seeds 1, 3 and 4 need codes beyond 0 and 31 (3.0 mA at ss_cold
-       seed 3). In ``signoff/newtrak.toml`` with the drawn comparator, ss_cold seed 7 gives
-       0.508 mA, and with its schematic ff_hot seed 1 gives 0.56 mA, where the centre moves
-       0.52 mA from out 0.4 to 1.4 V.
-     - ``trim`` in both configurations, with the drawn and the schematic comparator.
+     - Tail and sinks at 1.5 times, divider capacitors at 15 um (a lead of about 100 fF over
+       the pair's gate and the taps' wire), the first two inverters doubled, dividers of 1.41 um
+       units.
+     - Delay 1.38 to 2.51 ns on the drawn cell. Trim: 7 of 50 runs out, seeds 1, 3 and 4
+       needing codes beyond 0 and 31 at every corner (3.0 mA at ss_cold). In
+       ``signoff/newtrak.toml`` ff_hot seed 1 gave 0.56 mA on the schematic comparator, where
+       the centre moved 0.52 mA from out 0.4 to 1.4 V.
+     - ``comparator`` and ``trim`` in both configurations.
    * - 2
      - Tail and sinks as before, divider capacitors at 16 um, the first inverter at three
-       times, dividers of 1.41 um units.
-     - All 50 runs within 0.45 mA in the comparator's configuration, but 7 of 50 out in
+       times; then the lvt mirror loads at L = 1 um, which halve their share of the offset.
+     - Delay 1.18 to 2.62 ns, all 50 trim runs within 0.45 mA, but 7 of 50 out in
        ``signoff/newtrak.toml`` with the drawn comparator (ss_cold seed 4 at code 0, 3.45 mA).
-     - ``trim`` in both configurations.
+       The longer loads gave 3.2 to 5.3 ns.
+     - ``comparator`` and ``trim`` in both configurations.
    * - 3
-     - As attempt 2 with dividers of 2.85 um units (four times the area) and divider
-       capacitors at 18 um. Quadrupling the dividers' area alone took the worst slope from 0.52
-       to 0.25 mA/V on the schematic at ff_hot.
-     - 49 of 50 within 0.5 mA: ss_cold seed 7 sits at code 0 and gives 0.544 mA. In
-       ``signoff/newtrak.toml`` with the drawn comparator, ss_cold seeds 1 and 6 end at codes 0
-       and 31 (0.524 and 0.629 mA), while with its schematic all 50 runs are within 0.441 mA.
-     - ``trim`` in both configurations; the design as landed.
+     - As attempt 2 with dividers of 2.85 um units (four times the area, which took the
+       centre's slope over the output range from 0.52 to 0.25 mA/V on the schematic) and
+       divider capacitors at 18 um, a lead of about 200 fF.
+     - Delay 0.96 to 2.21 ns, 49 of 50 trim runs within 0.5 mA (ss_cold seed 7 at code 0,
+       0.544 mA). In ``signoff/newtrak.toml`` the drawn comparator missed at ss_cold seeds 1
+       and 6 (codes 0 and 31, 0.524 and 0.629 mA). Its schematic there, faster than any drawn
+       cell, raised the switching frequency on the OFDM-like envelope from 36 to 51.5 MHz at
+       ss_hot, took the sine's efficiency at ff_hot from 57.5 to 55.7 % and let the feed-mirror
+       fault through (23.4 mV against 28 at ss_hot).
+     - ``comparator``, ``trim``, ``sine`` at ff_hot and ``model`` at ss_hot with the fault.
 
-The row stands in ``signoff/pending`` with the third attempt's figure. Loading the lvt mirror at
-L = 1 um, which halves its share of the offset, was also tried and gave 3.2 to 5.3 ns of delay on
-the drawn cell, so it was not taken. The mend is a wider trim range, a sixth bit or a larger step
-with the residual's slope kept small, or a comparator whose lvt pair and mirror carry less
-offset without the delay they cost here.
+None of the three can go into the whole circuit, so the comparator is landed at its first sizes
+with the 2.85 um dividers and 13 um divider capacitors (about 350 fF, for the larger dividers'
+bodies at the taps). signoff/newtrak.toml runs its schematic, which keeps the loop delay of the
+design that met every row (ff_hot sine 57.3 %, the feed-mirror fault at 32.2 mV, all 50 trim
+runs within 0.436 mA). On the drawn cell the delay is 3.7 to 5.0 ns, 47 of the 50 trim runs are
+within 0.5 mA (ss_cold seeds 3, 8 and 10 at codes 0 and 31, up to 0.94 mA), and the planted wire
+on o1 cannot be caught while the delay rows fail. These stand in signoff/pending. The mend is a
+wider trim range, a sixth bit or a larger step with the residual's slope kept small, after which
+attempt 3's lead can enter the whole circuit on the drawn cell, whose delay is then close to the
+first schematic's.

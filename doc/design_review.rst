@@ -305,10 +305,11 @@ design, DR-28 to DR-33 faults in the plan.
        their layouts go wrong.
      - Each drawn block's configuration also bounds the block's own extracted figures, and each
        new cell carries a layout fault that one of them catches.
-     - The comparator's window and delay rows and the bias's four current rows, in
-       ``signoff/comparator.toml`` and ``signoff/bias.toml`` on the extracted cells, with the
-       layout faults ``comparator_o1_wire`` (delay) and ``bias_mirror_gate`` (ib_drv). The power
-       stage is not drawn yet.
+     - The bias's four current rows in ``signoff/bias.toml`` on the extracted cell, with the
+       layout fault ``bias_mirror_gate`` (ib_drv). The comparator's window and delay rows in
+       ``signoff/comparator.toml``, whose delay rows and layout fault ``comparator_o1_wire``
+       stand in ``signoff/pending`` while the drawn comparator misses 3 ns. The power stage is
+       not drawn yet.
    * - DR-31
      - serious
      - Three more configurations and the feed-mirror fault's five model benches would take CI

@@ -407,8 +407,8 @@ then agree within 0.001 mA over 5 and 20 ns steps and both solvers. That costs 1
 time at the 5 ns step and 13 % less at 20 ns. The figures move from the present ones, though
 (centre at out 0.4 V from -0.234 to -0.193 mA, window at out 0.9 V from 3.32 to 3.43 mA), and every
 seed's dc_current_ma would move with them. The option given in the control block did not reach the
-mid-scale pass after its ``reset``, so it belongs on a ``.option`` line. The bench now carries that option on a ``.option`` line with a 20 ns step ceiling, and its
-figures move once with it.
+mid-scale pass after its ``reset``, so it belongs on a ``.option`` line. The bench now carries it
+there with a 20 ns step ceiling, and its figures moved once with it.
 
 Efficiency over two switching cycles follows the numerics
 ---------------------------------------------------------
@@ -431,8 +431,8 @@ of unit segments matches worse than one resistor of the same area. With units of
 tt (a divider deck of its own), against 0.196 % for the single 1.5 um resistors. The units are
 now 6.1 kohm (25.32 um), three in series for each upper arm and two in parallel for each low arm,
 which gives 0.194 %. The window, centre and trim step at tt are as they were, and the delays grew
-by 0.01 to 0.06 ns with the extra poly of the low arms. The units were later widened to 2.85 um (52.41 um long) for the
-reason in Trim range on the drawn comparator.
+by 0.01 to 0.06 ns with the extra poly of the low arms. The units were later widened to 2.85 um
+(52.41 um long), for the reason given under Trim range on the drawn comparator.
 
 Comparator delay on the drawn cell
 ----------------------------------
@@ -454,14 +454,10 @@ second stage sits below its mirror, so o1 carries 10 fF and o2 8 fF.
 The layout alone did not reach 3 ns. With the wiring of one group of nets at a time taken out of
 the extracted netlist at tt, the divider taps inp and inn cost 0.57 ns, o1 and o2 1.3 to 1.5 ns,
 the inverter chain 0.65 ns and the mirror and folding nodes 0.4 ns. The taps' wire had upset the
-divider's compensation, and the fast nodes had no drive to spare. A tail and sinks at 1.5 times,
-15 um divider capacitors and the first two inverters doubled gave 1.4 to 2.5 ns, but cost the
-trim row (see Trim range on the drawn comparator). The design now keeps the tail and sinks, puts
-the first inverter at three times and the second at twice their first widths, and sizes xc1 and
-xc3 at 18 um (about 660 fF) for the taps' wire and the larger dividers' bodies with about 200 fF
-over them as a lead. The extracted comparator resolves in 0.96 to 2.21 ns at the five corners
-(worst ff_hot, falling edge at 0.4 V), with its window at 30.4 to 32.4 mV and 0.25 to 0.36 mA of
-supply (``signoff sim signoff/comparator.toml comparator``).
+divider's compensation, and the fast nodes had no drive to spare. A lead on the divider
+capacitors with larger first inverters met 3 ns on the drawn cell, but none of those designs
+could enter the whole circuit (``doc/attempts.rst``, The drawn comparator), so the comparator
+keeps its first sizes and the delay rows stand in ``signoff/pending``.
 
 Trim range on the drawn comparator
 ----------------------------------
@@ -475,6 +471,6 @@ offset (within 0.01 mA on the nominal run), so the difference lies in the mismat
 the range of about 24 mV at sense covers only about 2.5 sigma of what the extracted cell needs.
 A second term came out on the way. The trimmed centre moved by up to 0.52 mA from out 0.4 to
 1.4 V on single seeds, which is the two dividers' ratio mismatch, and four times the divider
-area halved it. The dividers are now 2.85 um units. The drawn comparator still misses at ss_cold
-on one seed in its configuration and on two in the whole circuit, so signoff/newtrak.toml keeps
-the comparator's schematic and both stand in ``signoff/pending`` (``doc/attempts.rst``).
+area halved it. The dividers are now 2.85 um units. The drawn comparator still runs out of codes
+at ss_cold on three seeds in its configuration, so ``signoff/newtrak.toml`` keeps the
+comparator's schematic and both stand in ``signoff/pending`` (``doc/attempts.rst``).

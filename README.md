@@ -80,11 +80,10 @@ A Systematic Approach", ETRI Journal).
 The comparator has one pfet_01v8_lvt pair, its n-well on the common source, behind matched
 res_high_po dividers of 0.5 on sense and sref, so the pair sees 0.2 to 0.7 V over the whole
 output range and its offset does not move from one pair to another. A folded cascode and a
-second stage whose pull-down copies a replica at the mirror's gate make it resolve in 0.96 to
-2.21 ns on a 4 mV/ns ramp as drawn and extracted. The dividers are unit segments of 6.1 kohm
-(2.85 by 52.41 um), whose area sets how far the trimmed centre moves over the output range, and
-their 660 fF capacitors to sense and sref carry the pair's gate and the taps' wiring with about
-200 fF to spare, a lead that takes back part of the drawn cell's delay. The second stage is small (2.1/0.35 um), because its gate loads the
+second stage whose pull-down copies a replica at the mirror's gate make it resolve in 1.1 to
+1.9 ns on a 4 mV/ns ramp on the schematic. The dividers are unit segments of 6.1 kohm (2.85 by
+52.41 um), whose area sets how far the trimmed centre moves over the output range, and their
+350 fF capacitors to sense and sref keep a ramp at the pair in step with sense. The second stage is small (2.1/0.35 um), because its gate loads the
 folded cascode's output, and its pull-down's width sets the window's centre. The trim DAC and
 the hysteresis enter as currents at the low taps of the dividers. The trim step is 1.6 mV at
 sense (plus or minus 24 mV of range), not 1 mV, because the
@@ -94,7 +93,7 @@ window of 32 mV at sense. The sense gain is about 10 mV/mA at DC and at the ripp
 alike, so the window is about 3 mA of linear-stage current, to which the loop delay adds the
 inductor's slope times the delay on each edge. A 60 mV window, the first choice, switched at
 about 16 MHz but left the model's tracking error on the OFDM-like envelope at 30.7 mV at ss_hot
-(doc/attempts.rst). The range is too narrow for the drawn comparator: its extracted netlist
+(doc/attempts.rst). The range is too narrow for the drawn comparator, whose extracted netlist
 needs codes beyond both ends on a few seeded runs (signoff/pending).
 
 The input pair is fed from the bias block's constant-gm loop alone, so its weak-inversion gm
@@ -118,7 +117,8 @@ Figures from `signoff run signoff/newtrak.toml` on this revision: the linear sta
 are extracted layouts (Magic's capacitance extraction with its parallel fingers merged, see
 `scripts/reduce_extracted.py`), and the comparator, power stage and logic buffers are
 schematics with their estimated wire loads. The comparator is drawn, but the whole circuit
-keeps its schematic until its trim range is widened (signoff/pending, comparator_in_newtrak).
+keeps its schematic until the drawn cell meets its delay and trim rows (signoff/pending,
+comparator_in_newtrak).
 The corners are the kit's (tt, ss_cold, ss_hot, ff_cold, ff_hot), with 10 fixed mismatch seeds
 a corner on the trim bench. signoff prints the status of such a mixed netlist as "met on the
 schematic", because two of the four cells are not extracted there.
@@ -484,20 +484,23 @@ with a dummy at each end. The 86 unit sources of the bias, trim DAC and hysteres
 script checks group by group. The folding sinks, cascodes and mirror loads are interdigitated
 with end dummies, and the two divider capacitors sit side by side. The signal path from the
 mirror to cmp takes adjacent rows, and its nets run on trunks over their own rows, so o1
-carries 10 fF of wire and o2 8 fF. The cell is 221.9 by 323.2 um (71,714 um2,
-`comparator.area_um2`) and its wiring adds 1.98 pF (`comparator.wiring_fF`).
+carries 10 fF of wire and o2 8 fF. The cell is 221.9 by 317.2 um (70,383 um2,
+`comparator.area_um2`) and its wiring adds 1.94 pF (`comparator.wiring_fF`).
 
 signoff/comparator.toml checks DRC in both decks, LVS and the extraction, and holds the trim
 bench's residual on the drawn comparator (the locked row, 10 seeds at each corner) together with
 rows of the project's own on the comparator bench: the window at out 0.4, 0.9 and 1.4 V within
-28 to 36 mV, and the delay on each edge at each level at most 3 ns. On the extracted cell the
-window is 30.4 to 32.4 mV and the delay 0.96 to 2.21 ns at the five corners (worst ff_hot,
-falling edge at 0.4 V), and 49 of the 50 trim runs are within 0.5 mA. At ss_cold seed 7 the
-search ends at code 0 and leaves 0.544 mA, so that row stands in signoff/pending with three
-attempts in doc/attempts.rst. The planted fault tests/faults/comparator_o1_wire.patch runs o1
-out and down the cell's edge on met1, about 30 fF more, which LVS does not see. The falling
-delay at 0.4 V then reaches 4.82 ns at ff_hot and exceeds 3 ns at four corners. These figures
-come from `signoff sim signoff/comparator.toml` on this revision.
+28 to 36 mV, and the delay on each edge at each level at most 3 ns. DRC and LVS are clean and the
+window is 31.5 to 32.7 mV at the five corners, but the delay is 3.7 to 5.0 ns against 1.1 to
+1.9 ns on the schematic, and 3 of the 50 trim runs at ss_cold run out of trim codes (up to
+0.94 mA). Designs with a lead on the divider capacitors met 3 ns on the drawn cell, but their
+trim range still fell short and their schematic, which the whole circuit then runs, switched
+too fast (doc/attempts.rst, The drawn comparator). The comparator therefore keeps its first
+sizes, with dividers of 2.85 um units for the trimmed centre's slope over the output range, and
+the delay rows, the trim row and the planted fault stand in signoff/pending. The fault,
+tests/faults/comparator_o1_wire.patch, runs o1 out and down the cell's edge on met1, about
+30 fF that LVS does not see. On the lead design it took the falling delay at 0.4 V to 4.82 ns at
+ff_hot. These figures come from `signoff sim signoff/comparator.toml` on this revision.
 
 ![Layout of the comparator](doc/figures/comparator_layout.png)
 
