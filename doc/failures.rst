@@ -474,3 +474,18 @@ A second term came out on the way. The trimmed centre moved by up to 0.52 mA fro
 area halved it. The dividers are now 2.85 um units. The drawn comparator still runs out of codes
 at ss_cold on three seeds in its configuration, so ``signoff/newtrak.toml`` keeps the
 comparator's schematic and both stand in ``signoff/pending`` (``doc/attempts.rst``).
+
+Logic bench's comparator model and a faster falling edge
+--------------------------------------------------------
+
+The first whole run of this revision gave 36 failures of the logic bench, all in the three cases
+that raise en 250, 500 and 999 ns after a clock edge with the input at zero. The comparator
+model of tests/rtl/tb_calibration.sv followed its input through two transport delays, one for
+each edge. The comparator bench now gives a falling delay (1.51 ns) shorter than the rising one
+(1.53 ns), and a pulse on the model's input shorter than the delay then had its falling edge
+land first and its rising edge last, so cmp stayed high with the input low and the search ran to
+code 0. Any falling delay under the rising one does it, and none of the earlier comparators had
+one. The model now drives cmp through one continuous assignment with a rise and a fall delay,
+which drops a pulse shorter than the delay as the transistors do. The 91 cases and 2258 checks
+pass with either order of the delays, a delay of 600 ns still gives 780 failures, and the planted
+rising-edge sample still gives 779.

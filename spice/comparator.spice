@@ -10,10 +10,10 @@ xpc vcas ib_comp vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd
 xnc vcas vcas vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ puts the folding nodes near 0.25 V
 
 * input dividers
-xra1a sense ra1_1 vss sky130_fd_pr__res_high_po w=2.85 l=52.41 $ 6.1 kohm units as drawn, at 2.85 um, a width Magic draws; four times the area of 1.41 um units, because the two dividers' ratio mismatch sets how far the trimmed centre moves from out 0.9 to 0.4 and 1.4 V (0.5 mA/V on 1.41 um units); three in series for 18.3 kohm
+xra1a sense ra1_1 vss sky130_fd_pr__res_high_po w=2.85 l=52.41 $ 6.1 kohm units at 2.85 um, a width Magic draws, three in series for 18.3 kohm; four times the area of 1.41 um units halves the ratio mismatch that moves the trimmed centre over the output range
 xra1b ra1_1 ra1_2 vss sky130_fd_pr__res_high_po w=2.85 l=52.41
 xra1c ra1_2 da vss sky130_fd_pr__res_high_po w=2.85 l=52.41
-xrb1a da inp vss sky130_fd_pr__res_high_po w=2.85 l=52.41 $ two units in parallel for 3.05 kohm; units of half the length would add heads and leave the two dividers 0.24 % apart (sigma), not 0.19 %
+xrb1a da inp vss sky130_fd_pr__res_high_po w=2.85 l=52.41 $ two units in parallel for 3.05 kohm; shorter units would add heads, each with a mismatch of its own
 xrb1b da inp vss sky130_fd_pr__res_high_po w=2.85 l=52.41
 xra2a inp ra2_1 vss sky130_fd_pr__res_high_po w=2.85 l=52.41
 xra2b ra2_1 ra2_2 vss sky130_fd_pr__res_high_po w=2.85 l=52.41

@@ -31,7 +31,7 @@ module tb_calibration;
   real sense_mv = 0.0;
   int stuck = -1;
   logic decided = 1'b0;
-  logic cmp = 1'b0;
+  logic cmp;
 
   function automatic real trip_mv(input int code);
     return offset_mv + slope_mv * (code - MID_SCALE);
@@ -52,8 +52,9 @@ module tb_calibration;
     else if ((^{trim, cal}) !== 1'bx) decided = compare(sense_mv, trim, !cal, decided);
   end
 
-  always @(posedge decided) cmp <= #(delay_up_ns) 1'b1;
-  always @(negedge decided) cmp <= #(delay_down_ns) 1'b0;
+  // a pulse on decided shorter than the delay never reaches cmp, as in the transistors; two
+  // transport delays let such a pulse's edges land out of order when the fall is the faster
+  assign #(delay_up_ns, delay_down_ns) cmp = decided;
 
   calibration dut (
       .clk(clk),
