@@ -18,12 +18,12 @@ BEGIN = ".. generated tables begin"
 END = ".. generated tables end"
 
 SOURCES = {
-    "model": "model, parameters from block runs with the extracted linear stage",
+    "model": "model, parameters from block runs with the extracted linear stage and bias",
     "logic": "RTL in Icarus, comparator figures from its transistors at tt",
     "reset": "RTL in Icarus",
     "flow": "OpenROAD flow, sky130_fd_sc_hd",
 }
-MIXED = "extracted linear stage, other blocks schematic"
+MIXED = "extracted linear stage and bias, other blocks schematic"
 DRAWN = "extracted linear stage (signoff/linear_stage.toml)"
 
 MODEL_FIGURES = [

@@ -125,40 +125,43 @@ schematic", because two of the four cells are not extracted there.
 
 | Row | Limit | tt | Worst (corner) | Bench | State |
 | --- | --- | --- | --- | --- | --- |
-| RMS tracking error, 1 MHz sine | at most 30 mV | 19.0 mV | 19.7 mV (ff_hot) | sine | met |
-| Best-fit delay, 1 MHz sine | under 25 ns | 2.1 ns | 3.1 ns (ss_cold) | sine | met |
-| Efficiency, 1 MHz sine | at least 55 % | 62.8 % | 57.6 % (ff_hot) | sine | met |
-| DC current after trim, worst of out 0.4, 0.9 and 1.4 V | at most 0.5 mA | 0.32 mA (seed 7) | 0.46 mA (ff_hot, seed 6) | trim | met on 50 runs |
-| DC current at mid-scale code, worst of the three levels | printed | 1.62 mA (seed 1) | 0.38 to 2.39 mA over the 50 runs | trim | printed |
+| RMS tracking error, 1 MHz sine | at most 30 mV | 19.1 mV | 19.9 mV (ff_hot) | sine | met |
+| Best-fit delay, 1 MHz sine | under 25 ns | 2.1 ns | 3.0 ns (ss_cold) | sine | met |
+| Efficiency, 1 MHz sine | at least 55 % | 62.5 % | 57.3 % (ff_hot) | sine | met |
+| DC current after trim, worst of out 0.4, 0.9 and 1.4 V | at most 0.5 mA | 0.28 mA (seed 7) | 0.44 mA (ff_cold, seed 1) | trim | met on 50 runs |
+| DC current at mid-scale code, worst of the three levels | printed | 1.37 mA (seed 9) | 0.06 to 1.85 mA over the 50 runs | trim | printed |
 | Calibration time | at most 20 us | 16.0 us | 16.0 us | calibration | met |
-| Quiescent current | at most 4 mA at tt | 3.44 mA | | idle | met |
-| Bandwidth, 0.4 and 0.9 V out | at least 10 MHz (stretch 20) | 73.5 MHz | 43.9 MHz (ss_cold, 0.9 V) | bandwidth | met |
-| Phase margin, every crossing, 0.4, 0.9 and 1.4 V out | at least 50 deg | 61.1 deg | 56.2 deg (ff_hot, 0.9 V) | stability | met |
-| Bias settling after the ramp, every output | at most 5 us | 0.18 us | 0.39 us (ss_cold) | startup | met |
-| RMS tracking error, OFDM-like envelope | at most 28 mV | 20.6 mV | 24.1 mV (ss_hot) | model | met |
+| Quiescent current | at most 4 mA at tt | 3.42 mA | | idle | met |
+| Bandwidth, 0.4 and 0.9 V out | at least 10 MHz (stretch 20) | 73.0 MHz | 43.8 MHz (ss_cold, 0.9 V) | bandwidth | met |
+| Phase margin, every crossing, 0.4, 0.9 and 1.4 V out | at least 50 deg | 61.1 deg | 56.3 deg (ff_hot, 0.9 V) | stability | met |
+| Bias settling after the ramp, every output | at most 5 us | 0.33 us | 0.58 us (ss_cold) | startup | met |
+| RMS tracking error, OFDM-like envelope | at most 28 mV | 21.0 mV | 24.5 mV (ss_hot) | model | met |
 | Efficiency, OFDM-like envelope | stretch, at least 50 % | 52.1 % | 45.9 % (ff_hot) | model | stretch missed at ff_cold and ff_hot and printed |
-| Model against transistors, 1 MHz sine efficiency | at most 4 points | 0.30 points | 1.61 points (ss_cold) | model | met |
+| Model against transistors, 1 MHz sine efficiency | at most 4 points | 0.06 points | 1.54 points (ss_cold) | model | met |
 | Failures of the logic bench | 0 | 0 of 2258 checks | | logic | met |
 | Unknown outputs after reset | 0 | 0 | | reset | met |
 | Routing, DRC and antenna violations | 0 | 0 | | flow | met |
 | Setup and hold slack with a 5 % derate, slow corner | at least 0 | 97.6 and 0.81 ns | | flow | met |
 | Setup and hold slack with a 5 % derate, fast corner | at least 0 | 99.1 and 0.23 ns | | flow | met |
 
-The figures are those of the whole CI run on a clean clone of revision 1c93080 (`bash .ci/run`
-with an empty HOME and shared/ beside it), which ended SIGNOFF PASS for both configurations and
-exit 0. It took 40.2 minutes on 8 cores and 219.6 processor-minutes, inside the 240
-processor-minutes but over the 30 minutes that CI aims at (signoff/pending, ci_time). Five runs
-of the tracking bench shared the machine for its first 13 minutes. The trim rows are the worst
-of 10 fixed seeds a corner. The drawn linear stage's own configuration, `signoff run
-signoff/linear_stage.toml`, gives DRC clean in KLayout's deck and Magic's, LVS matched, and
-bandwidth_extracted of 43.9 MHz at worst (ss_cold, 0.9 V out; limit 10, stretch 20), SIGNOFF
-PASS. The planted faults were caught in the same run: the feed mirror drawn as one copy takes the
-model's OFDM error at ss_hot to 31.2 mV, the threshold loop's kick on the wrong node and the
-start-up kick on the wrong side each fail bias_startup, the comparator sampled on the rising
-edge gives 779 failures of the logic bench, and the PMOS replica's gate on gn fails LVS.
+The figures are those of the whole CI run on a clean clone of revision 1a88381 (`bash .ci/run`
+with an empty HOME and shared/ beside it), which ended SIGNOFF PASS for signoff/newtrak.toml,
+signoff/linear_stage.toml and signoff/bias.toml and SIGNOFF OPEN for signoff/comparator.toml,
+whose failing items all stand in signoff/pending, and exit 0. It took 8.2 minutes on 8 cores and
+50.1 processor-minutes, build included. The trim rows are the worst of 10 fixed seeds a corner.
+The drawn linear stage's own configuration gives DRC clean in KLayout's deck and Magic's, LVS
+matched, and bandwidth_extracted of 43.8 MHz at worst (ss_cold, 0.9 V out; limit 10, stretch
+20). The drawn bias's gives DRC and LVS clean, start-up within 0.58 us and its four currents
+within their bounds (ib_la 7.14 to 14.9 uA, ib_hold 9.98 to 14.7 uA, ib_comp and ib_drv 8.47 to
+12.3 uA). The planted faults were caught in the same run: the feed mirror drawn as one copy takes
+the model's OFDM error at ss_hot to 32.2 mV, the threshold loop's kick on the wrong node and the
+start-up kick on the wrong side each fail bias_startup, the comparator sampled on the rising edge
+gives 779 failures of the logic bench, the PMOS replica's gate on gn fails LVS, and xo4 drawn on
+the feed mirror's gate takes ib_drv to 6.64 uA at ss_cold. The wire on the comparator's o1 is
+not caught, because its delay rows already fail on the clean cell (signoff/pending).
 doc/datasheet.rst is the IP's reference manual, with every row over the corners and its source,
-generated from that run by `make datasheet`. After that run only documents, figures and
-signoff/pending changed.
+generated from that run by `make datasheet`. After that run only documents, figures,
+signoff/pending and the source labels that scripts/datasheet_table.py writes changed.
 
 The block budgets that the design does not meet stand in signoff/pending with their reasons.
 `doc/failures.rst` keeps the design failures met so far, `doc/attempts.rst` the attempts on the
@@ -178,53 +181,65 @@ CI must end within 30 minutes on 8 cores and within 240 processor-minutes, so th
 machine still ends inside CI's 120 minutes. The table is made from the run folders of the whole
 run named in it. A bench's figure is the sum of its runs' times, each run on one thread, and the
 totals are each configuration's user and system time. The model bench runs its block
-simulations in two lanes but counts as one of signoff's jobs, so that run had up to twelve
-simulations on eight cores, and each run's time then exceeds its processor time, which is why
-the benches add up to more than the total.
+simulations in two lanes but counts as one of signoff's jobs, so a run can have more
+simulations than cores, and each run's time then exceeds its processor time, which is why the
+benches add up to more than the total. The run before this revision's (1c93080) took 40.2 minutes
+and 219.6 processor-minutes. This revision's bench changes (the deadtime bench split into three
+decks, the calibration bench stopping once ready rises, KLU on the sine, idle and tracking
+benches, the trim bench's 20 ns step) cut 15 to 75 % off single runs at tt, which accounts for
+only part of the difference. The rest was not traced.
 
 <!-- cpu:begin -->
-Processor time of the clean-clone CI run of 1c93080, from `python3 scripts/cpu_table.py`.
+Processor time of the clean-clone CI run of 1a88381, from `python3 scripts/cpu_table.py`.
 
 | Configuration | Phase | Bench | Runs | Processor-minutes | Longest run (min) |
 | --- | --- | --- | --- | --- | --- |
-| linear_stage | spec | bandwidth | 10 | 1.7 | 0.5 |
-| linear_stage | faults | replica_gate | 1 | 0.1 | 0.1 |
-| newtrak | spec | bandwidth | 10 | 0.6 | 0.1 |
-| newtrak | spec | calibration | 5 | 15.7 | 5.6 |
-| newtrak | spec | flow | 1 | 4.1 | 4.1 |
-| newtrak | spec | idle | 1 | 0.6 | 0.6 |
-| newtrak | spec | logic | 1 | 2.1 | 2.1 |
-| newtrak | spec | model | 5 | 101.6 | 27.1 |
+| bias | spec | startup | 10 | 0.2 | 0.1 |
+| bias | faults | bias_mirror_gate | 11 | 0.7 | 0.3 |
+| comparator | spec | comparator | 5 | 2.7 | 0.6 |
+| comparator | spec | trim | 50 | 13.5 | 0.4 |
+| comparator | faults | comparator_o1_wire | 6 | 2.4 | 0.7 |
+| linear_stage | spec | bandwidth | 10 | 0.7 | 0.1 |
+| linear_stage | faults | replica_gate | 1 | 0.0 | 0.0 |
+| newtrak | spec | bandwidth | 10 | 0.1 | 0.0 |
+| newtrak | spec | calibration | 5 | 0.4 | 0.1 |
+| newtrak | spec | flow | 1 | 1.2 | 1.2 |
+| newtrak | spec | idle | 1 | 0.1 | 0.1 |
+| newtrak | spec | logic | 1 | 0.5 | 0.5 |
+| newtrak | spec | model | 5 | 18.9 | 5.4 |
 | newtrak | spec | reset | 1 | 0.0 | 0.0 |
-| newtrak | spec | sine | 5 | 44.9 | 12.0 |
-| newtrak | spec | stability | 15 | 1.3 | 0.1 |
-| newtrak | spec | startup | 10 | 0.3 | 0.1 |
-| newtrak | spec | trim | 50 | 62.7 | 1.8 |
-| newtrak | faults | cmp_sample_edge | 2 | 2.4 | 1.2 |
-| newtrak | faults | feed_mirror | 2 | 17.0 | 10.9 |
-| newtrak | faults | startup_kick | 11 | 0.8 | 0.3 |
-| newtrak | faults | threshold_kick | 11 | 0.7 | 0.3 |
+| newtrak | spec | sine | 5 | 8.5 | 2.3 |
+| newtrak | spec | stability | 15 | 0.3 | 0.0 |
+| newtrak | spec | startup | 10 | 0.1 | 0.0 |
+| newtrak | spec | trim | 50 | 11.9 | 0.3 |
+| newtrak | faults | cmp_sample_edge | 2 | 0.6 | 0.3 |
+| newtrak | faults | feed_mirror | 2 | 2.5 | 1.6 |
+| newtrak | faults | startup_kick | 11 | 0.2 | 0.1 |
+| newtrak | faults | threshold_kick | 11 | 0.2 | 0.1 |
 
-- linear_stage: 1.7 minutes of wall time and 1.4 processor-minutes in all
-- newtrak: 38.7 minutes of wall time and 216.7 processor-minutes in all
+- bias: 0.6 minutes of wall time and 0.4 processor-minutes in all
+- comparator: 6.3 minutes of wall time and 14.5 processor-minutes in all
+- linear_stage: 0.6 minutes of wall time and 0.4 processor-minutes in all
+- newtrak: 7.7 minutes of wall time and 34.3 processor-minutes in all
 <!-- cpu:end -->
 
 ### Calibration logic
 
 The logic bench, `python3 -m newtrak.logic_bench`, first runs the comparator's transistor bench
-(benches/comparator.sp) at tt and takes its trip point with cal high at out 0.9 V (0.206 mV at code
-16), its trim step and direction (1.572 mV a code, the trip point falling as the code rises), its
-window (31.7 mV) and its delays (1.90 and 2.16 ns). tests/rtl/tb_calibration.sv runs
+(benches/comparator.sp) at tt and takes its trip point with cal high at out 0.9 V (0.261 mV at code
+16), its trim step and direction (1.566 mV a code, the trip point falling as the code rises), its
+window (31.5 mV) and its delays (1.53 and 1.51 ns). tests/rtl/tb_calibration.sv runs
 rtl/calibration.sv in Icarus Verilog around a comparator model with those figures, its hysteresis
-acting only while cal is low, and compares trim, cal, sw_en and ready at every falling clock edge
+acting only while cal is low and its output following through a rise and a fall delay that drop
+any shorter pulse, and compares trim, cal, sw_en and ready at every falling clock edge
 and after every fall of en with a model of the search written in the testbench. Its 91 cases
 approach each of the 32 trip points from 0.05 mV on either side, raise en at four clock phases, drop
 en after each of the 15 edges before ready, toggle buck_en before and after ready, hold the
 comparator high and low, and sweep the input through the window after ready while the code must
-hold. The logic bench of the CI run of e990225 gives failures = 0 over 2258 checks. The reset test,
+hold. The logic bench of the CI run of 1a88381 gives failures = 0 over 2258 checks. The reset test,
 `python3 -m newtrak.reset_test` (tests/rtl/tb_reset.sv), starts the logic with every signal unknown,
 holds en low with the clock running and with it stopped, and counts the output bits still x or z
-after 3.5 us. The CI run of e990225 gives unknown_outputs = 0, where a hand run of the test on a copy of
+after 3.5 us. The CI run of 1a88381 gives unknown_outputs = 0, where a hand run of the test on a copy of
 the RTL without the asynchronous clear gives 8. The planted fault tests/faults/cmp_sample_edge.patch
 moves the comparator's first sampling flop to the rising edge, and the logic bench then reports 779
 failures (the faults of the same CI run).
@@ -251,19 +266,21 @@ the model on cases with known answers and on missing or garbled parameters.
 
 | Corner | OFDM error (mV) | OFDM efficiency (%) | Sine error, model / transistors (mV) | Sine efficiency, model / transistors (%) | Switching on OFDM (MHz) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 20.6 | 52.1 | 18.8 / 18.8 | 61.8 / 62.1 | 37.7 |
-| ss_cold | 20.8 | 57.2 | 18.0 / 18.7 | 66.4 / 68.0 | 37.2 |
-| ss_hot | 24.1 | 55.5 | 20.6 / 20.1 | 65.0 / 66.4 | 36.0 |
-| ff_cold | 16.3 | 49.0 | 15.0 / 15.4 | 58.6 / 59.9 | 36.6 |
-| ff_hot | 22.4 | 45.9 | 20.8 / 19.4 | 55.9 / 57.0 | 35.3 |
+| tt | 21.0 | 52.1 | 19.0 / 18.8 | 61.9 / 61.9 | 36.8 |
+| ss_cold | 21.3 | 57.2 | 18.4 / 18.0 | 66.3 / 67.8 | 35.8 |
+| ss_hot | 24.5 | 55.6 | 21.1 / 20.5 | 65.3 / 66.2 | 34.6 |
+| ff_cold | 16.4 | 49.1 | 15.2 / 15.8 | 58.8 / 59.9 | 36.5 |
+| ff_hot | 22.5 | 45.9 | 20.9 / 19.7 | 55.8 / 56.3 | 35.1 |
 
 The table comes from the model bench of that CI run (model, parameters from the extracted
-linear stage and the schematic blocks; the sine columns compare it with the transistors at
+linear stage and bias and the schematic blocks; the sine columns compare it with the transistors at
 mid-scale code over the same two cycles). The OFDM figure moves by less than 0.02 mV between the
 record's second half and the whole 80 us. The efficiency on the OFDM-like envelope is a stretch
 goal and is missed at ff_cold and ff_hot, where the output stage's quiescent current is
-highest. The OFDM error is at most 24.1 mV (ss_hot), inside the 25 mV that the plan keeps as
-margin for the blocks still to be drawn.
+highest. The OFDM error is at most 24.5 mV (ss_hot), inside the 25 mV that the plan keeps as
+margin for the blocks still to be drawn. It was 24.1 mV before this revision, which slows the
+schematic comparator by 0.2 to 0.3 ns at ss_hot with its larger dividers and their capacitors and
+simulates the bias extracted. The two were not run apart.
 doc/figures/ofdm_tt.png shows the model's output against 2 x env, and
 doc/figures/efficiency_tt.png the model's efficiency at constant output.
 
@@ -271,7 +288,7 @@ The planted fault tests/faults/feed_mirror.patch draws the bias's feed mirror fo
 amplifier as one copy of its reference instead of four, so ib_la and the amplifier's currents are
 a quarter of their size. It is caught by ofdm_tracking_ss_hot, a row of the project's own that
 holds the OFDM figure to the same 28 mV at ss_hot alone, so the fault reruns one model bench
-instead of five. The model's OFDM error at ss_hot then rises from 24.1 to 31.2 mV (the faults of
+instead of five. The model's OFDM error at ss_hot then rises from 24.5 to 32.2 mV (the faults of
 the same CI run). The faulty stage's supply rises by the whole positive half of the 16 MHz
 triangle, which the model takes as a class-B stage.
 
@@ -540,7 +557,7 @@ times the routed block on its extracted parasitics with each corner's Liberty al
 bench of signoff/newtrak.toml runs the script and reads its reports with scripts/flow_figures.py.
 `signoff sim signoff/newtrak.toml flow` gave no routing, antenna or KLayout violation, a setup
 slack of 97.58 ns at the slow corner and 99.07 ns at the fast one, and a hold slack of 0.81 and
-0.23 ns, in 2 minutes 34 seconds on two cores, and the CI run of e990225 gave the same figures. The setup figures are those of trim, which must
+0.23 ns, in 2 minutes 34 seconds on two cores, and the CI run of 1a88381 gave the same figures. The setup figures are those of trim, which must
 settle within the first 100 ns of the period so that the comparator has settled when cmp is
 sampled on the falling edge.
 
