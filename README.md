@@ -186,7 +186,7 @@ simulations than cores, and each run's time then exceeds its processor time, whi
 benches add up to more than the total. The run before this revision's (1c93080) took 40.2 minutes
 and 219.6 processor-minutes. This revision's bench changes (the deadtime bench split into three
 decks, the calibration bench stopping once ready rises, KLU on the sine, idle and tracking
-benches, the trim bench's 20 ns step) cut 15 to 75 % off single runs at tt, which accounts for
+benches, the trim bench's 20 ns step) cut 3 to 74 % off single runs at tt, which accounts for
 only part of the difference. The rest was not traced.
 
 <!-- cpu:begin -->
