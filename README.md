@@ -514,7 +514,7 @@ too fast (doc/attempts.rst, The drawn comparator). The comparator therefore keep
 sizes, with dividers of 2.85 um units for the trimmed centre's slope over the output range, and
 the delay rows, the trim row and the planted fault stand in signoff/pending. The fault,
 tests/faults/comparator_o1_wire.patch, runs o1 out and down the cell's edge on met1, about
-30 fF that LVS does not see. On the lead design it took the falling delay at 0.4 V to 4.82 ns at
+30 fF that LVS does not see. On the phase-lead design it took the falling delay at 0.4 V to 4.82 ns at
 ff_hot. These figures come from `signoff sim signoff/comparator.toml` on this revision.
 
 ![Layout of the comparator](doc/figures/comparator_layout.png)
