@@ -72,9 +72,6 @@ iassist 0 out pwl(0 0 {t0} 0 {t0+0.2u} 8m {t0+1u} 8m {t0+1.08u} 16m {t0+1.24u} 0
 
 .control
 set num_threads=1
-
-* the default solver stays, because klu moves the window edges by up to 0.11 mA
-* (doc/failures.rst, trim edges stepped over)
 save v(cmp) v(ready) v(out) i(vstage) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
 * each pass ends 50 ns after its last window

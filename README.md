@@ -515,7 +515,8 @@ sizes, with dividers of 2.85 um units for the trimmed centre's slope over the ou
 the delay rows, the trim row and the planted fault stand in signoff/pending. The fault,
 tests/faults/comparator_o1_wire.patch, runs o1 out and down the cell's edge on met1, about
 30 fF that LVS does not see. On the phase-lead design it took the falling delay at 0.4 V to 4.82 ns at
-ff_hot. These figures come from `signoff sim signoff/comparator.toml` on this revision.
+ff_hot (`signoff sim` on a scratch copy). The other figures of this section come from
+signoff/comparator.toml in the clean-clone CI run of 1a88381.
 
 ![Layout of the comparator](doc/figures/comparator_layout.png)
 
@@ -533,8 +534,9 @@ schematic moved by less than 0.4 % at the five corners. The cell is 127.1 by 272
 signoff/bias.toml holds the locked start-up row on the extracted bias and bounds each of the four
 output currents in rows of the project's own, from the spread that `make corners` records over
 the eleven corners, about 5 % wider: ib_la 6.8 to 15.7 uA, ib_hold 9.5 to 15.5 uA, ib_comp and
-ib_drv 8.0 to 13.0 uA. The extracted bias settles in 0.20 to 0.58 us after a 1 us ramp, and its
-currents lie within 0.6 % of the schematic's. The planted fault tests/faults/bias_mirror_gate.patch
+ib_drv 8.0 to 13.0 uA. In the clean-clone CI run of 1a88381 the extracted bias settles in 0.20
+to 0.58 us after a 1 us ramp and its currents lie between 7.14 and 14.9 uA, within 0.6 % of the
+schematic's (`signoff sim` of both at the five corners). The planted fault tests/faults/bias_mirror_gate.patch
 draws xo4 on the feed mirror's gate, so ib_drv copies ib_la and reads 6.64 uA at ss_cold and 14.3
 uA at ff_hot. signoff simulates only an extracted netlist that matches the schematic, so that
 patch also empties the configuration's `extracted` and the rows run on signoff's own extraction
