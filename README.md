@@ -145,11 +145,12 @@ schematic", because two of the four cells are not extracted there.
 | Setup and hold slack with a 5 % derate, slow corner | at least 0 | 97.6 and 0.81 ns | | flow | met |
 | Setup and hold slack with a 5 % derate, fast corner | at least 0 | 99.1 and 0.23 ns | | flow | met |
 
-The figures are those of the whole CI run on a clean clone of revision 1a88381 (`bash .ci/run`
+The figures are those of the whole CI run on a clean clone of revision bb54e60 (`bash .ci/run`
 with an empty HOME and shared/ beside it), which ended SIGNOFF PASS for signoff/newtrak.toml,
 signoff/linear_stage.toml and signoff/bias.toml and SIGNOFF OPEN for signoff/comparator.toml,
-whose failing items all stand in signoff/pending, and exit 0. It took 8.2 minutes on 8 cores and
-50.1 processor-minutes, build included. The trim rows are the worst of 10 fixed seeds a corner.
+whose failing items all stand in signoff/pending, and exit 0. It took 12.6 minutes on 8 cores and
+76.0 processor-minutes, build included. Two earlier whole runs of this work's last commits gave the
+same figures in 8.2 and 11.1 minutes, so the time varies by half from run to run here. The trim rows are the worst of 10 fixed seeds a corner.
 The drawn linear stage's own configuration gives DRC clean in KLayout's deck and Magic's, LVS
 matched, and bandwidth_extracted of 43.8 MHz at worst (ss_cold, 0.9 V out; limit 10, stretch
 20). The drawn bias's gives DRC and LVS clean, start-up within 0.58 us and its four currents
@@ -161,8 +162,8 @@ gives 779 failures of the logic bench, the PMOS replica's gate on gn fails LVS, 
 the feed mirror's gate takes ib_drv to 6.64 uA at ss_cold. The wire on the comparator's o1 is
 not caught, because its delay rows already fail on the clean cell (signoff/pending).
 doc/datasheet.rst is the IP's reference manual, with every row over the corners and its source,
-generated from that run by `make datasheet`. After that run only documents, figures,
-signoff/pending and the source labels that scripts/datasheet_table.py writes changed.
+generated from that run by `make datasheet`. After that run only documents, figures and the
+reasons in signoff/pending changed.
 
 The block budgets that the design does not meet stand in signoff/pending with their reasons.
 `doc/failures.rst` keeps the design failures met so far, `doc/attempts.rst` the attempts on the
@@ -191,37 +192,37 @@ benches, the trim bench's 20 ns step) cut 3 to 74 % off single runs at tt, which
 only part of the difference. The rest was not traced.
 
 <!-- cpu:begin -->
-Processor time of the clean-clone CI run of 1a88381, from `python3 scripts/cpu_table.py`.
+Processor time of the clean-clone CI run of bb54e60, from `python3 scripts/cpu_table.py`.
 
 | Configuration | Phase | Bench | Runs | Processor-minutes | Longest run (min) |
 | --- | --- | --- | --- | --- | --- |
-| bias | spec | startup | 10 | 0.2 | 0.1 |
-| bias | faults | bias_mirror_gate | 11 | 0.7 | 0.3 |
-| comparator | spec | comparator | 5 | 2.7 | 0.6 |
-| comparator | spec | trim | 50 | 13.5 | 0.4 |
-| comparator | faults | comparator_o1_wire | 6 | 2.4 | 0.7 |
-| linear_stage | spec | bandwidth | 10 | 0.7 | 0.1 |
-| linear_stage | faults | replica_gate | 1 | 0.0 | 0.0 |
-| newtrak | spec | bandwidth | 10 | 0.1 | 0.0 |
-| newtrak | spec | calibration | 5 | 0.4 | 0.1 |
-| newtrak | spec | flow | 1 | 1.2 | 1.2 |
-| newtrak | spec | idle | 1 | 0.1 | 0.1 |
-| newtrak | spec | logic | 1 | 0.5 | 0.5 |
-| newtrak | spec | model | 5 | 18.9 | 5.4 |
+| bias | spec | startup | 10 | 0.6 | 0.2 |
+| bias | faults | bias_mirror_gate | 11 | 1.0 | 0.4 |
+| comparator | spec | comparator | 5 | 4.2 | 1.0 |
+| comparator | spec | trim | 50 | 20.4 | 0.6 |
+| comparator | faults | comparator_o1_wire | 6 | 3.3 | 1.0 |
+| linear_stage | spec | bandwidth | 10 | 0.5 | 0.1 |
+| linear_stage | faults | replica_gate | 1 | 0.1 | 0.1 |
+| newtrak | spec | bandwidth | 10 | 0.2 | 0.0 |
+| newtrak | spec | calibration | 5 | 0.7 | 0.2 |
+| newtrak | spec | flow | 1 | 1.7 | 1.7 |
+| newtrak | spec | idle | 1 | 0.2 | 0.2 |
+| newtrak | spec | logic | 1 | 0.9 | 0.9 |
+| newtrak | spec | model | 5 | 30.0 | 8.2 |
 | newtrak | spec | reset | 1 | 0.0 | 0.0 |
-| newtrak | spec | sine | 5 | 8.5 | 2.3 |
-| newtrak | spec | stability | 15 | 0.3 | 0.0 |
+| newtrak | spec | sine | 5 | 12.1 | 3.3 |
+| newtrak | spec | stability | 15 | 0.5 | 0.1 |
 | newtrak | spec | startup | 10 | 0.1 | 0.0 |
-| newtrak | spec | trim | 50 | 11.9 | 0.3 |
-| newtrak | faults | cmp_sample_edge | 2 | 0.6 | 0.3 |
-| newtrak | faults | feed_mirror | 2 | 2.5 | 1.6 |
-| newtrak | faults | startup_kick | 11 | 0.2 | 0.1 |
-| newtrak | faults | threshold_kick | 11 | 0.2 | 0.1 |
+| newtrak | spec | trim | 50 | 18.7 | 0.5 |
+| newtrak | faults | cmp_sample_edge | 2 | 0.9 | 0.5 |
+| newtrak | faults | feed_mirror | 2 | 3.8 | 2.5 |
+| newtrak | faults | startup_kick | 11 | 0.3 | 0.1 |
+| newtrak | faults | threshold_kick | 11 | 0.3 | 0.1 |
 
-- bias: 0.6 minutes of wall time and 0.4 processor-minutes in all
-- comparator: 6.3 minutes of wall time and 14.5 processor-minutes in all
-- linear_stage: 0.6 minutes of wall time and 0.4 processor-minutes in all
-- newtrak: 7.7 minutes of wall time and 34.3 processor-minutes in all
+- bias: 0.8 minutes of wall time and 0.6 processor-minutes in all
+- comparator: 9.6 minutes of wall time and 21.7 processor-minutes in all
+- linear_stage: 0.9 minutes of wall time and 0.6 processor-minutes in all
+- newtrak: 11.7 minutes of wall time and 52.3 processor-minutes in all
 <!-- cpu:end -->
 
 ### Calibration logic
@@ -237,10 +238,10 @@ and after every fall of en with a model of the search written in the testbench. 
 approach each of the 32 trip points from 0.05 mV on either side, raise en at four clock phases, drop
 en after each of the 15 edges before ready, toggle buck_en before and after ready, hold the
 comparator high and low, and sweep the input through the window after ready while the code must
-hold. The logic bench of the CI run of 1a88381 gives failures = 0 over 2258 checks. The reset test,
+hold. The logic bench of the CI run of bb54e60 gives failures = 0 over 2258 checks. The reset test,
 `python3 -m newtrak.reset_test` (tests/rtl/tb_reset.sv), starts the logic with every signal unknown,
 holds en low with the clock running and with it stopped, and counts the output bits still x or z
-after 3.5 us. The CI run of 1a88381 gives unknown_outputs = 0, where a hand run of the test on a copy of
+after 3.5 us. The CI run of bb54e60 gives unknown_outputs = 0, where a hand run of the test on a copy of
 the RTL without the asynchronous clear gives 8. The planted fault tests/faults/cmp_sample_edge.patch
 moves the comparator's first sampling flop to the rising edge, and the logic bench then reports 779
 failures (the faults of the same CI run).
@@ -516,7 +517,7 @@ the delay rows, the trim row and the planted fault stand in signoff/pending. The
 tests/faults/comparator_o1_wire.patch, runs o1 out and down the cell's edge on met1, about
 30 fF that LVS does not see. On the phase-lead design it took the falling delay at 0.4 V to 4.82 ns at
 ff_hot (`signoff sim` on a scratch copy). The other figures of this section come from
-signoff/comparator.toml in the clean-clone CI run of 1a88381.
+signoff/comparator.toml in the clean-clone CI run of bb54e60.
 
 ![Layout of the comparator](doc/figures/comparator_layout.png)
 
@@ -534,7 +535,7 @@ schematic moved by less than 0.4 % at the five corners. The cell is 127.1 by 272
 signoff/bias.toml holds the locked start-up row on the extracted bias and bounds each of the four
 output currents in rows of the project's own, from the spread that `make corners` records over
 the eleven corners, about 5 % wider: ib_la 6.8 to 15.7 uA, ib_hold 9.5 to 15.5 uA, ib_comp and
-ib_drv 8.0 to 13.0 uA. In the clean-clone CI run of 1a88381 the extracted bias settles in 0.20
+ib_drv 8.0 to 13.0 uA. In the clean-clone CI run of bb54e60 the extracted bias settles in 0.20
 to 0.58 us after a 1 us ramp and its currents lie between 7.14 and 14.9 uA, within 0.6 % of the
 schematic's (`signoff sim` of both at the five corners). The planted fault tests/faults/bias_mirror_gate.patch
 draws xo4 on the feed mirror's gate, so ib_drv copies ib_la and reads 6.64 uA at ss_cold and 14.3
@@ -557,7 +558,7 @@ times the routed block on its extracted parasitics with each corner's Liberty al
 bench of signoff/newtrak.toml runs the script and reads its reports with scripts/flow_figures.py.
 `signoff sim signoff/newtrak.toml flow` gave no routing, antenna or KLayout violation, a setup
 slack of 97.58 ns at the slow corner and 99.07 ns at the fast one, and a hold slack of 0.81 and
-0.23 ns, in 2 minutes 34 seconds on two cores, and the CI run of 1a88381 gave the same figures. The setup figures are those of trim, which must
+0.23 ns, in 2 minutes 34 seconds on two cores, and the CI run of bb54e60 gave the same figures. The setup figures are those of trim, which must
 settle within the first 100 ns of the period so that the comparator has settled when cmp is
 sampled on the falling edge.
 
