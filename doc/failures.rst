@@ -489,3 +489,23 @@ one. The model now drives cmp through one continuous assignment with a rise and 
 which drops a pulse shorter than the delay as the transistors do. The 91 cases and 2258 checks
 pass with either order of the delays, a delay of 600 ns still gives 780 failures, and the planted
 rising-edge sample still gives 779.
+
+Decoupling vias and islands in the first drawing
+------------------------------------------------
+
+The first drawing of the linear stage's decoupling failed DRC in both decks. Each source and drain
+strip carried one via1 column along the whole vss strap on the generator's 0.23 um met1, and
+Magic's deck flagged the cuts at both ends of every column, where the strip narrows from the via's
+0.26 um (3744 via.5a errors). The strips are now widened to 0.26 um over the whole strap, 0.1 um
+past the ends of the column. The met3 islands that lift the vdd straps to met4 sat 0.3 um from the
+vss plane, and wide met3 needs 0.4 um (586 met3.3c and met3.3d errors in Magic's deck, 105 m3.3cd
+in KLayout's). They are 0.4 um clear now.
+
+Decoupling's vss plane cut by its islands
+-----------------------------------------
+
+In the first drawing each vdd island ran the length of its unit, 18.3 um, so the vss plane between
+the rows was joined only by bridges 0.9 um wide at the tap columns, and the island over the end of
+the vss trunk left the trunk 0.9 um of plane to feed. A resistor grid of the drawn plane gave
+0.28 ohm from the rows to the trunk, twice the bank's channel resistance. Islands of 6 um, one in
+the middle of each unit, bring the plane to 0.08 ohm, with 0.07 ohm in the vdd plane on met4.

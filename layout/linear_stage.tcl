@@ -49,6 +49,10 @@ set mos_table {
   xdn2   pfet_01v8       40  0.15 8  dn     calb   out
   xip    pfet_01v8       4   0.15 2  calb   cal    vdd
   xin    nfet_01v8       2   0.15 1  calb   cal    vss
+  xmdc1  nfet_01v8       1664 2   104 vss    vdd    vss
+  xmdc2  nfet_01v8       1664 2   104 vss    vdd    vss
+  xmdc3  nfet_01v8       1664 2   104 vss    vdd    vss
+  xmdc4  nfet_01v8       1664 2   104 vss    vdd    vss
 }
 
 # poly resistors: name width l segments top bottom
@@ -117,6 +121,11 @@ set a [units_of xmi1 4]
 set b [units_of xmi2 4]
 lappend rows [list pair_lower p tail [list {dummy xmi1 1} [lindex $a 0] [lindex $b 0] [lindex $b 1] [lindex $a 1] {dummy xmi1 1}]]
 lappend rows [list pair_upper p tail [list {dummy xmi1 1} [lindex $b 2] [lindex $a 2] [lindex $a 3] [lindex $b 3] {dummy xmi1 1}]]
+
+# supply decoupling across the top edge, a row of 13 units of 8 fingers for each device
+set decap {}
+foreach name {xmdc1 xmdc2 xmdc3 xmdc4} { lappend decap [rep 13 [list $name 8]] }
+lappend rows [list decap decap $decap]
 
 start_cell linear_stage
 draw_rows

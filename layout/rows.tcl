@@ -59,12 +59,15 @@ proc row_groups {row} {
   set below {}
   set above {}
   if {$kind eq "n" || $kind eq "p"} { lappend below [lindex $row 2] }
-  foreach item [lindex $row end] {
+  set items [lindex $row end]
+  if {$kind eq "decap"} { set items [concat {*}$items] }
+  foreach item $items {
     lassign $item name index
     if {$name eq "gap" || $name eq "dummy"} continue
     switch $kind {
       res { lassign [segment_nets $name $index] top bottom; lappend below $bottom; lappend above $top }
       cap { lassign [dict get $::caps $name] w l top bottom; lappend below $bottom; lappend above $top }
+      decap { lassign $::mos($name) type w l nf d g s; lappend below $s; lappend above $g }
       default { lassign $::mos($name) type w l nf d g s; lappend below $d $s; lappend above $g }
     }
   }
@@ -326,12 +329,134 @@ proc draw_cap_row {row items} {
   draw_bars $row.above
 }
 
+# decoupling block from the cell's left edge, over the trunks' ends
+proc draw_decap_row {row device_rows} {
+  lassign $::mos([lindex $device_rows 0 0 0]) type w l total d g s
+  if {$d ne $s} { error "$row: drain $d and source $s differ" }
+  set pattern [lmap unit [lindex $device_rows 0] { lindex $unit 1 }]
+  foreach units $device_rows {
+    if {[lmap unit $units { lindex $unit 1 }] ne $pattern} { error "$row: rows of units differ" }
+    foreach unit $units {
+      if {[lreplace $::mos([lindex $unit 0]) 3 3] ne [list $type $w $l $d $g $s]} { error "$row: [lindex $unit 0] differs" }
+    }
+  }
+  set p [pitch $l]
+  set h [expr {$w + 0.88}]
+  set gap 0.6
+  set edge 0.3
+
+  # trunk ends under the block
+  set ys [expr {$::y + 0.5}]
+  set rise [lindex [lsort -real [join [lindex [array get ::attach $g] 1]]] end]
+  if {$rise eq ""} { set rise $ys }
+  foreach net [list $g $s] {
+    lassign $::trunk($net) tx tw
+    rect metal2 [expr {$tx - $tw / 2}] $ys [expr {$tx + $tw / 2}] [expr {$ys + 1.5}]
+    lappend ::attach($net) [list $ys [expr {$ys + 1.5}]]
+  }
+  set yp [expr {$ys + 2.0}]
+  lassign $::trunk($s) tx tw
+  rect metal3 [expr {$tx - $tw / 2}] $ys [expr {$tx + $tw / 2}] [expr {$yp + 1.0}]
+  # the gate net's trunk is doubled on met4 with vias along all its new length, because one via
+  # patch at its end would put about 0.1 ohm in series with the whole bank
+  lassign $::trunk($g) tx tw
+  set via3_at [list [expr {$tx - $tw / 2 + 0.1}] [expr {$rise + 0.1}] [expr {$tx + $tw / 2 - 0.1}] [expr {$ys + 1.4}]]
+  rect metal4 [expr {$tx - $tw / 2}] $rise [expr {$tx + $tw / 2}] $ys
+
+  # tap columns and units along a row
+  set x 0.0
+  set taps [list $x]
+  set units {}
+  foreach item [lindex $device_rows 0] {
+    lassign $item name nf
+    set x [expr {$x + 1.0}]
+    lappend units [list $name $nf $x]
+    set x [expr {$x + $nf * $p + 0.29 + 0.4}]
+    lappend taps $x
+  }
+  set xr [expr {$x + 0.6}]
+
+  # devices, taps and body straps
+  set y0 [expr {$yp + 0.3 + $edge + $gap}]
+  set row_count [llength $device_rows]
+  for {set r 0} {$r < $row_count} {incr r} {
+    set yr [expr {$y0 + $r * ($h + $gap)}]
+    set strap [list [expr {$yr + 0.28 + 2 * $edge}] [expr {$yr + $w + 0.6 - 2 * $edge}]]
+    lappend straps($s) $strap
+    foreach unit $units item [lindex $device_rows $r] {
+      lassign $unit - nf ux
+      set name [lindex $item 0]
+      box [on_grid $ux]um [on_grid $yr]um [on_grid $ux]um [on_grid $yr]um
+      magic::gencell sky130::sky130_fd_pr__$type ${name}_[incr ::count] w $w l $l nf $nf guard 0 topc 1 botc 1
+      incr ::drawn($name) $nf
+      # each strip is widened to the via's width over the whole strap, since a long via column on the
+      # generator's 0.23 um strip leaves its end cuts short of met1 (via.5a)
+      for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$ux + 0.145 + $i * $p}]
+        rect metal1 [expr {$sx - 0.13}] [lindex $strap 0] [expr {$sx + 0.13}] [lindex $strap 1]
+        via1_on $sx 0.13 [expr {[lindex $strap 0] + 0.1}] [expr {[lindex $strap 1] - 0.1}]
+      }
+    }
+    foreach tx $taps {
+      set t0 [expr {$yr + 0.44}]
+      set t1 [expr {$yr + $w + 0.44}]
+      rect psd $tx $t0 [expr {$tx + 0.6}] $t1
+      foreach layer {psc mcon} { rect $layer [expr {$tx + 0.2}] [expr {$t0 + 0.1}] [expr {$tx + 0.4}] [expr {$t1 - 0.1}] }
+      foreach layer {locali metal1} { rect $layer [expr {$tx + 0.1}] [expr {$t0 + 0.1}] [expr {$tx + 0.5}] [expr {$t1 - 0.1}] }
+      via1_on [expr {$tx + 0.3}] 0.13 {*}$strap
+    }
+  }
+
+  # gate plates between the rows, vias in the gap between the poly ends
+  set px0 [expr {[lindex $units 0 2] + 0.245}]
+  lassign [lindex $units end] name nf ux
+  set px1 [expr {$ux + 0.045 + $nf * $p}]
+  for {set k 0} {$k <= $row_count} {incr k} {
+    set below [expr {$y0 + ($k - 1) * ($h + $gap)}]
+    set low [expr {$k == 0 ? $y0 - $gap : $below + $w + 0.6}]
+    set high [expr {$k == $row_count ? $below + $h + $gap : $below + $h + $gap + 0.28}]
+    set via_low [expr {$k == 0 ? $y0 - $gap : $below + $h}]
+    rect metal1 $px0 $low $px1 $high
+    rect via1 [expr {$px0 + 0.05}] [expr {$via_low + 0.05}] [expr {$px1 - 0.05}] [expr {$via_low + $gap - 0.05}]
+    lappend straps($g) [list [expr {$low - $edge}] [expr {$high + $edge}]]
+  }
+  set ytop [expr {[lindex $straps($g) end 1] + 0.3}]
+
+  # met2 straps, met3 plane of the body net, met4 plane of the gate net
+  foreach net [list $g $s] {
+    foreach strap $straps($net) { rect metal2 0.0 [lindex $strap 0] $xr [lindex $strap 1] }
+  }
+  rect metal3 0.0 $yp $xr $ytop
+  # the gate straps reach met4 through one short island a unit, 0.4 um clear of the plane as wide
+  # met3 needs, so the plane between the rows stays nearly whole (about 0.08 ohm, 0.28 with
+  # islands as long as the units)
+  set islands {}
+  foreach strap $straps($g) {
+    lassign $strap s0 s1
+    foreach unit $units {
+      lassign $unit name nf ux
+      set middle [expr {$ux + 0.145 + $nf * $p / 2}]
+      box [on_grid [expr {$middle - 3.4}]]um [on_grid [expr {$s0 - 0.4}]]um [on_grid [expr {$middle + 3.4}]]um [on_grid [expr {$s1 + 0.4}]]um
+      erase metal3
+      rect metal3 [expr {$middle - 3.0}] $s0 [expr {$middle + 3.0}] $s1
+      lappend islands [list [expr {$middle - 2.9}] [expr {$s0 + 0.1}] [expr {$middle + 2.9}] [expr {$s1 - 0.1}]]
+    }
+  }
+  foreach strap $straps($s) { rect via2 0.1 [expr {[lindex $strap 0] + 0.1}] [expr {$xr - 0.1}] [expr {[lindex $strap 1] - 0.1}] }
+  foreach island $islands { rect via2 {*}$island; rect via3 {*}$island }
+  rect via3 {*}$via3_at
+  rect metal4 0.0 $ys $xr $ytop
+  set ::row_box($row) [list $yp $ytop $xr]
+  set ::y [expr {$ytop + 0.5}]
+}
+
 proc draw_rows {} {
   uplevel #0 {
     foreach row $rows {
       lassign $row rowname kind
       switch $kind {
         cap { draw_cap_row $rowname [lindex $row 2] }
+        decap { draw_decap_row $rowname [lindex $row 2] }
         res { draw_res_row $rowname [lindex $row 2] }
         default { draw_mos_row $rowname $kind [lindex $row 2] [lindex $row 3] }
       }

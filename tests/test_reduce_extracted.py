@@ -54,3 +54,23 @@ def test_missing_ends_fails():
     text = "\n".join(line for line in CASE.read_text().splitlines() if line != ".ends")
     with pytest.raises(reduce_extracted.ReduceError):
         reduce_extracted.reduce(text.splitlines())
+
+
+def test_mos_capacitor_fingers_merge_and_stay():
+    # gate on one net, drain, source and body on the other, as Magic writes the decoupling
+    lines = [
+        ".subckt cell vdd vss",
+        "X0 vss vdd vss vss sky130_fd_pr__nfet_01v8 ad=2.32 pd=16.29 as=2.275k ps=16.01564k w=16 l=2",
+        "X1 vss vdd vss vss sky130_fd_pr__nfet_01v8 ad=4.64 pd=32.58 as=0 ps=0 w=16 l=2",
+        "C0 vdd vss 4.2e-12",
+        ".ends",
+    ]
+    out = reduce_extracted.reduce(lines)
+    mos = devices(out)
+    assert len(mos) == 1
+    assert mos[0][1:5] == ["vss", "vdd", "vss", "vss"]
+    values = parameters(mos[0])
+    assert float(values["nf"]) == 2
+    assert float(values["w"]) == pytest.approx(32)
+    assert float(values["ad"]) + float(values["as"]) == pytest.approx(2.32 + 2275 + 4.64)
+    assert "C0 vdd vss 4.2e-12" in out
