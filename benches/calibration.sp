@@ -12,7 +12,7 @@ cenv env 0 0.2p
 
 vbuck buck_en 0 {vdd}
 
-xdut vdd 0 env out lx en clk buck_en ready newtrak
+xdut vdd 0 vdd 0 env out lx en clk buck_en ready newtrak
 
 linductor lx lxr 2.2u
 rinductor lxr out 6.9
@@ -27,6 +27,9 @@ save v(en) v(ready) v(out)
 * the run; the record reaches past the 20 us limit in case ready comes late
 stop when v(ready) > 1.2
 tran 1n 22u 0 5n uic
+* a failed meas leaves no vector, so each guarded one starts at a failing value
+let en_at = 0
+let ready_at = 1
 meas tran en_at when v(en)=0.9 rise=1
 meas tran ready_at when v(ready)=0.9 rise=1
 let done = (ready_at - en_at) * 1e6

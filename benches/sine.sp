@@ -13,7 +13,7 @@ cenv env 0 0.2p
 
 vbuck buck_en 0 {vdd}
 
-xdut vdd 0 env out lx en clk buck_en ready newtrak
+xdut vdd 0 vdd 0 env out lx en clk buck_en ready newtrak
 
 * off-chip inductor at Q = 20 near 10 MHz, and the PA
 linductor lx lxr 2.2u
@@ -27,6 +27,8 @@ set num_threads=1
 option klu
 save v(env) v(out) v(vdd) i(vsupply) i(vload) v(ready)
 tran 0.2n 22u 0 1n uic
+* a failed meas leaves no vector, so each guarded one starts at a failing value
+let ready_us = 1
 meas tran ready_us when v(ready)=0.9 rise=1
 if ready_us > 17.9u
   echo "sine: ready after the sine started"

@@ -22,7 +22,7 @@ venv envsrc 0 sin(0.45 0.25 1meg 4u)
 renv envsrc env 50
 cenv env 0 0.2p
 
-xdut vdd 0 env out lx en cmp trim0 trim1 trim2 trim3 trim4 cal sw_en newtrak_analog
+xdut vdd 0 vdd 0 env out lx en cmp trim0 trim1 trim2 trim3 trim4 cal sw_en newtrak_analog
 
 * off-chip inductor at Q = 20 near 10 MHz, and the PA
 linductor lx lxr 2.2u

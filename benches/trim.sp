@@ -76,12 +76,15 @@ save v(cmp) v(ready) v(out) i(vstage) v(trim0) v(trim1) v(trim2) v(trim3) v(trim
 
 * each pass ends 50 ns after its last window
 tran 1n 23.45u 0 20n uic
+* a failed meas leaves no vector, so each guarded one starts at a failing value
+let ready_at = 1
 meas tran ready_at when v(ready)=0.9 rise=1
 if ready_at > 17.9u
   echo "trim: search not done before the levels"
   quit 1
 end
 let codev = (v(trim4)*16+v(trim3)*8+v(trim2)*4+v(trim1)*2+v(trim0))/v(ready)
+let code = -1
 meas tran code find codev at=17.9u
 set code_text = "$&code"
 
@@ -98,6 +101,12 @@ let w3c = start + 5.4e-6
 
 * window edges at each level: cmp rises as the sourced current grows, falls as it drops;
 * each edge is taken at its first crossing, because cmp may chatter as it trips
+let up_0p4 = 1
+let down_0p4 = 1
+let up_0p9 = 1
+let down_0p9 = 1
+let up_1p4 = 1
+let down_1p4 = 1
 meas tran up_0p4 find i(vstage) when v(cmp)=0.9 rise=1 from=$&w1a to=$&w1b
 meas tran down_0p4 find i(vstage) when v(cmp)=0.9 fall=1 from=$&w1b to=$&w1c
 meas tran up_0p9 find i(vstage) when v(cmp)=0.9 rise=1 from=$&w2a to=$&w2b

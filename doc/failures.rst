@@ -509,3 +509,20 @@ the rows was joined only by bridges 0.9 um wide at the tap columns, and the isla
 the vss trunk left the trunk 0.9 um of plane to feed. A resistor grid of the drawn plane gave
 0.28 ohm from the rows to the trunk, twice the bank's channel resistance. Islands of 6 um, one in
 the middle of each unit, bring the plane to 0.08 ohm, with 0.07 ohm in the vdd plane on met4.
+
+Power stage's decoupling rang with the pins
+-------------------------------------------
+
+The first supply bench, with 205 pF of MOS decoupling between pvdd and pvss and nothing else, gave
+pvdd - pvss 388 mV peak to peak at ff_hot and 288 mV at tt, and up to 187 mV above the supply
+(1 ns step ceiling). The two pins and the decoupling form a tank near 250 MHz at about 3.1 ohm,
+and with 0.1 ohm of loss in it one edge's ring had not died out by the next edge 50 ns later. At
+a 0.2 ns ceiling the same run gave 422 mV, so the first step ceiling had also smoothed the peaks
+away. A second bank of 205 pF through 3 ohm of res_generic_po damps the tank, and the ripple fell
+to 153 to 157 mV at tt and ff_hot with the peak 60 mV above the supply. The bench keeps a 0.2 ns
+ceiling, which a 0.1 ns run at ff_hot confirmed to within 3 %.
+
+The damping branch first had the MOS gate behind the resistor. A transient of 1.5 us then took
+356,740 Newton iterations on 11,288 time points and 139 s, against 7,355 and 4 s without the
+branch. With the gate on pvdd and the channel on the resistor the same span took 6,941 iterations
+and 4 s, and the branch is electrically the same.

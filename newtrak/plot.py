@@ -4,6 +4,7 @@
     python3 -m newtrak.plot response BENCH_DIR OUT.png "source note"
     python3 -m newtrak.plot ofdm MODEL_RUN_DIR OUT.png "source note"
     python3 -m newtrak.plot efficiency MODEL_RUN_DIR OUT.png "source note"
+    python3 -m newtrak.plot supply SUPPLY_BENCH_DIR OUT.png "source note"
 """
 import sys
 import textwrap
@@ -102,7 +103,41 @@ def efficiency(folder, target, note):
     _finish(figure, target, note)
 
 
-PLOTS = {"sine": sine, "response": response, "ofdm": ofdm, "efficiency": efficiency}
+def supply(folder, target, note):
+    """Both rails through the pins at the corner whose pvdd - pvss ripples most."""
+    runs = {}
+    for run in sorted(Path(folder).iterdir()):
+        if (run / "supply.dat").is_file():
+            runs[run.name] = post.supply(run)
+    if not runs:
+        raise SystemExit(f"no supply.dat under {folder}")
+    corner = max(runs, key=lambda name: runs[name]["pvdd_ripple_mv"])
+    time, _, rail, power_rail, envelope, _, _, _ = post.read_table(
+        Path(folder) / corner / "supply.dat", 8).T
+    start = min(start for start, _ in post.SUPPLY_SEGMENTS.values())
+    window = time >= start - 0.5e-6
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.6), dpi=110)
+    top.plot(time[window] * 1e6, power_rail[window], lw=0.5, color="C3")
+    top.set_ylabel("pvdd - pvss (V)")
+    bottom.plot(time[window] * 1e6, rail[window], lw=0.5, color="C0")
+    bottom.set_ylabel("vdd - vss (V)")
+    levels = bottom.twinx()
+    levels.plot(time[window] * 1e6, 2 * envelope[window], lw=0.8, ls="--", color="0.5")
+    levels.set_ylabel("2 x env (V)", color="0.5")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+        for _, stop in post.SUPPLY_SEGMENTS.values():
+            axis.axvline(stop * 1e6, color="0.8", lw=0.6)
+    bottom.set_xlabel("time (us)")
+    figures = runs[corner]
+    top.set_title(f"{corner}: pvdd - pvss {figures['pvdd_ripple_mv']:.0f} mV pk-pk, up to "
+                  f"{figures['pvdd_max_v']:.3f} V; vdd - vss {figures['vdd_ripple_mv']:.1f} mV pk-pk",
+                  fontsize=9)
+    _finish(figure, target, note)
+
+
+PLOTS = {"sine": sine, "response": response, "ofdm": ofdm, "efficiency": efficiency,
+         "supply": supply}
 
 
 def main(argv):

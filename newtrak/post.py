@@ -1,6 +1,6 @@
 """Post scripts of the benches: read what a deck wrote in its run folder, print figures.
 
-    python3 -m newtrak.post sine|tracking|stability|bandwidth [RUN_DIR]
+    python3 -m newtrak.post sine|tracking|supply|stability|bandwidth [RUN_DIR]
 
 RUN_DIR defaults to $SIGNOFF_DIR. Figures are printed as `name = value`.
 """
@@ -23,6 +23,12 @@ HOLD_LEVELS = {"0p4": 0.2, "0p9": 0.45, "1p4": 0.7}
 HOLD_TIME = 1.8e-6
 HOLD_EDGE = 20e-9
 HOLD_SETTLE = 1e-6
+
+# the supply bench's segments (benches/supply.sp): from the buck's first half microsecond on,
+# each from one env step to the next
+SUPPLY_SEGMENTS = {"hold_out0p9": (3.5e-6, 4.5e-6), "step_out0p4": (4.5e-6, 6.0e-6),
+                   "step_out1p4": (6.0e-6, 7.5e-6), "step_out0p9": (7.5e-6, 8.5e-6)}
+SUPPLY_MIN_EDGES = 10
 
 
 def read_table(path, columns):
@@ -98,6 +104,59 @@ def hold_means(folder):
 
 
 
+def peak_to_peak(time, value, start, stop):
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise measure.MeasureError(f"no samples from {start * 1e6:.3g} to {stop * 1e6:.3g} us")
+    return float(value[window].max() - value[window].min())
+
+
+def switching_edges(time, switch_node, level, start, stop):
+    window = (time >= start) & (time <= stop)
+    high = switch_node[window] > level
+    return int(np.count_nonzero(high[1:] != high[:-1]))
+
+
+def supply_ripple(time, board, rail, power_rail, switch_node, ground_shift=None,
+                  segments=SUPPLY_SEGMENTS):
+    """Peak-to-peak ripple of both rails in each segment, the worst of them, and how far the
+    power stage's rail rises above the board's supply."""
+    figures = {}
+    for name, (start, stop) in segments.items():
+        if time[-1] < stop - 1e-12:
+            raise measure.MeasureError(f"the record ends before {name}")
+        level = 0.5 * float(np.median(board[(time >= start) & (time <= stop)]))
+        figures[f"lx_edges_{name}"] = switching_edges(time, switch_node, level, start, stop)
+        figures[f"vdd_ripple_mv_{name}"] = 1e3 * peak_to_peak(time, rail, start, stop)
+        figures[f"pvdd_ripple_mv_{name}"] = 1e3 * peak_to_peak(time, power_rail, start, stop)
+    # from 1.62 V the high side stays on at out 1.4 V, so one segment may not switch
+    edges = sum(figures[f"lx_edges_{name}"] for name in segments)
+    if edges < SUPPLY_MIN_EDGES:
+        raise measure.MeasureError(f"lx switched {edges} times in all, the buck is not running")
+    for rail_name in ("vdd", "pvdd"):
+        values = [figures[f"{rail_name}_ripple_mv_{name}"] for name in segments]
+        # an ideal supply gives exactly none
+        if min(values) <= 1e-3:
+            raise measure.MeasureError(f"{rail_name} does not ripple, the pins are not modelled")
+        figures[f"{rail_name}_ripple_mv"] = max(values)
+    start = min(start for start, _ in segments.values())
+    stop = max(stop for _, stop in segments.values())
+    window = (time >= start) & (time <= stop)
+    highest = int(np.argmax(power_rail[window]))
+    figures["pvdd_max_v"] = float(power_rail[window][highest])
+    figures["pvdd_over_supply_mv"] = 1e3 * float(power_rail[window][highest] - board[window][highest])
+    if ground_shift is not None:
+        figures["ground_bounce_mv"] = 1e3 * float(np.abs(ground_shift[window]).max())
+    return figures
+
+
+def supply(folder):
+    data = read_table(folder / "supply.dat", 8)
+    time, board, rail, power_rail, _, _, switch_node, ground_shift = data.T
+    time, keep = np.unique(time, return_index=True)
+    return supply_ripple(time, board[keep], rail[keep], power_rail[keep], switch_node[keep],
+                         ground_shift[keep])
+
 
 def stability(folder):
     data = read_table(folder / "loop.dat", 3)
@@ -116,7 +175,8 @@ def bandwidth(folder):
             "low_frequency_gain": float(abs(response[0]))}
 
 
-BENCHES = {"sine": sine, "tracking": hold_means, "stability": stability, "bandwidth": bandwidth}
+BENCHES = {"sine": sine, "tracking": hold_means, "supply": supply, "stability": stability,
+           "bandwidth": bandwidth}
 
 
 def main(argv):

@@ -3,7 +3,7 @@
     python3 scripts/datasheet_table.py RUN_NAME [doc/datasheet.rst]
 
 Reads spec/values.csv of build/signoff/newtrak and build/signoff/linear_stage, the rows'
-limits from signoff/*.limits.toml, the model bench's printed figures from its run folders,
+limits from signoff/*.limits.toml and the supply rows of signoff/newtrak.toml, the model bench's printed figures from its run folders,
 and signoff/pending, and replaces the text between the two marker comments of the datasheet.
 """
 import csv
@@ -22,8 +22,11 @@ SOURCES = {
     "logic": "RTL in Icarus, comparator figures from its transistors at tt",
     "reset": "RTL in Icarus",
     "flow": "OpenROAD flow, sky130_fd_sc_hd",
+    "supply": "extracted linear stage and bias, other blocks schematic; project row, pins of "
+              "1 nH and 50 mohm",
 }
 MIXED = "extracted linear stage and bias, other blocks schematic"
+PROJECT_BENCHES = {"supply"}
 DRAWN = "extracted linear stage (signoff/linear_stage.toml)"
 
 MODEL_FIGURES = [
@@ -52,6 +55,10 @@ def limits():
         path = ROOT / "signoff" / f"{config}.limits.toml"
         for row in tomllib.loads(path.read_text()).get("spec", []):
             rows[row["name"]] = dict(row, config=config)
+    # the project's own rows that the specification does not hold
+    for row in tomllib.loads((ROOT / "signoff" / "newtrak.toml").read_text()).get("spec", []):
+        if row["figure"].split(".")[0] in PROJECT_BENCHES:
+            rows[row["name"]] = dict(row, config="newtrak")
     return rows
 
 

@@ -293,3 +293,58 @@ def test_post_tracking_missing_or_garbled_holds_fail(tmp_path, capsys):
     lines[5] = lines[5].replace(lines[5].split()[2], "x")
     (tmp_path / "hold.dat").write_text("\n".join(lines) + "\n")
     assert post.main(["post", "tracking", str(tmp_path)]) == 1
+
+
+def rails_record(ripples, ring=250e6, switching=30e6, step=0.05e-9, board_level=1.8):
+    """Supply bench record whose rails ring with a known peak to peak in each segment."""
+    stop = max(end for _, end in post.SUPPLY_SEGMENTS.values())
+    time = np.arange(0.0, stop + step, step)
+    rail = np.full_like(time, board_level)
+    power_rail = np.full_like(time, board_level)
+    for (start, end), (vdd_pp, pvdd_pp) in zip(post.SUPPLY_SEGMENTS.values(), ripples):
+        inside = (time >= start) & (time < end)
+        wave = np.sin(2 * np.pi * ring * time[inside])
+        wave /= wave.max() - wave.min()
+        rail[inside] += vdd_pp * wave
+        power_rail[inside] += pvdd_pp * wave
+    lx = board_level * (np.sin(2 * np.pi * switching * time) > 0)
+    board = np.full_like(time, board_level)
+    return time, board, rail, power_rail, lx
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (2, 0, 3, 1)])
+def test_supply_ripple_known_worst_in_any_order(order):
+    pairs = [(0.004, 0.120), (0.006, 0.250), (0.012, 0.180), (0.002, 0.090)]
+    ripples = [pairs[index] for index in order]
+    figures = post.supply_ripple(*rails_record(ripples))
+    assert figures["vdd_ripple_mv"] == pytest.approx(12.0, rel=0.02)
+    assert figures["pvdd_ripple_mv"] == pytest.approx(250.0, rel=0.02)
+    for name, (vdd_pp, pvdd_pp) in zip(post.SUPPLY_SEGMENTS, ripples):
+        assert figures[f"vdd_ripple_mv_{name}"] == pytest.approx(1e3 * vdd_pp, rel=0.02)
+        assert figures[f"pvdd_ripple_mv_{name}"] == pytest.approx(1e3 * pvdd_pp, rel=0.02)
+    assert figures["pvdd_over_supply_mv"] == pytest.approx(125.0, rel=0.02)
+    assert figures["pvdd_max_v"] == pytest.approx(1.925, abs=0.003)
+
+
+def test_supply_without_pins_or_switching_fails():
+    time, board, rail, power_rail, lx = rails_record([(0.004, 0.1)] * 4)
+    with pytest.raises(measure.MeasureError, match="pins"):
+        post.supply_ripple(time, board, board.copy(), power_rail, lx)
+    with pytest.raises(measure.MeasureError, match="not running"):
+        post.supply_ripple(time, board, rail, power_rail, np.zeros_like(time))
+    short = time < 7e-6
+    with pytest.raises(measure.MeasureError, match="ends before"):
+        post.supply_ripple(time[short], board[short], rail[short], power_rail[short], lx[short])
+
+
+def test_post_supply_end_to_end(tmp_path, capsys):
+    time, board, rail, power_rail, lx = rails_record([(0.004, 0.2)] * 4)
+    env = np.full_like(time, 0.45)
+    shift = 0.03 * np.sin(2 * np.pi * 250e6 * time)
+    np.savetxt(tmp_path / "supply.dat",
+               np.column_stack((time, board, rail, power_rail, env, 2 * env, lx, shift)),
+               header="time board rail power_rail env out lx ground_shift", comments="")
+    assert post.main(["post", "supply", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pvdd_ripple_mv"]) == pytest.approx(200.0, rel=0.02)
+    assert float(printed["ground_bounce_mv"]) == pytest.approx(30.0, rel=0.02)

@@ -22,7 +22,12 @@ the comparator's offset, so the buck and not the class-AB stage carries the DC l
                                   ▼                          │
           POWER STAGE (dead time, PMOS/NMOS, anti-ringing) ──► lx ──[2.2 uH]──┘
   BIAS (constant gm with a threshold branch, start-up) ──► every block
+
+  vdd, vss ───► linear stage (105 pF vdd - vss at its edge), comparator, bias, logic
+  pvdd, pvss ─► power stage (205 pF pvdd - pvss beside the switches, 205 pF through 3 ohm)
 ```
+
+The two supply pairs come from the one board rail through package pins of their own.
 
 ## Blocks
 
@@ -32,10 +37,10 @@ the comparator's offset, so the buck and not the class-AB stage carries the DC l
 | Current sense | in `linear_stage` | spice/current_sense.spice | vdd vss gp gn out cal sense sref |
 | Linear stage | `linear_stage` | spice/linear_stage.spice, layout/linear_stage.tcl | vdd vss env out outs ib_la ib_hold cal sense sref |
 | Comparator | `comparator` | spice/comparator.spice, layout/comparator.tcl | vdd vss sense sref trim0..trim4 cal ib_comp cmp |
-| Power stage | `power_stage` | spice/power_stage.spice | vdd vss cmp sw_en ib_drv lx out |
+| Power stage | `power_stage` | spice/power_stage.spice | pvdd pvss cmp sw_en ib_drv lx out |
 | Bias | `bias` | spice/bias.spice, layout/bias.tcl | vdd vss en ib_la ib_hold ib_comp ib_drv |
 | Calibration logic | | rtl/calibration.sv, rtl/wrapper.v, spice/calibration_logic.spice | clk en cmp buck_en trim[4:0] cal sw_en ready |
-| Top | | spice/newtrak.spice | vdd vss env out lx en clk buck_en ready |
+| Top | | spice/newtrak.spice | vdd vss pvdd pvss env out lx en clk buck_en ready |
 
 `out` is the amplifier's output and `outs` the top of its gain network. The top cell ties them,
 and the stability bench breaks the loop between them. The logic runs inside ngspice through
@@ -111,6 +116,50 @@ threshold-referenced trip, which shortens it at the slow corners where the logic
 and the drivers are skewed for a fast high-side turn-on and low-side turn-off. Both edges stay
 under 3.6 ns and within 0.93 ns of each other at the eleven corners on the schematic (see the
 block figures).
+
+The power stage has supply pins of its own, pvdd and pvss. The high side's turn-on draws 130 to
+260 mA for under 1 ns at every edge, and through one shared pair of 1 nH pins that swung the
+rail from 0.94 to 2.48 V. Inside the cell, 205 pF of nfet_01v8 gates (2560 units of 5/2 um, 0.05
+to 0.07 ohm of channel in parallel) sit between pvdd and pvss. With the two pins they form a
+tank near 250 MHz at about 3.1 ohm, so a second bank of the same size through 3 ohm of
+res_generic_po damps it. Without that branch pvdd - pvss rang 388 mV peak to peak at ff_hot
+(`doc/failures.rst`). The linear stage carries 105 pF of the same gates between vdd and vss
+along its top edge, because its supply current steps by a few mA at every switching edge. The
+kit gives its 1.8 V models for gate voltages up to 1.95 V. At ff (1.98 V) the decoupling's
+gates, like the switches', are already past that, and the pins' ring adds about 60 mV at the
+edges. A small MOS capacitor (0.5 to 0.7 pF) from ib_drv to pvdd makes the dead-time mirror's gate
+follow pvdd's ring, so the starve current holds.
+
+The `supply` bench feeds all four supply pins through 1 nH and 50 mohm each from one board
+source, with the PA, the inductor, env and en on the board's ground, and the logic's outputs
+held by kit buffers on the chip's rails at code 16. The buck switches with env at 0.45 V, then
+steps to 0.2, 0.7 and 0.45 V. Rows of the project's own in signoff/newtrak.toml hold the ripple
+at every corner. The specification's rows keep the ideal supply, because the pins move tracking
+by about 0.5 mV and efficiency not at all.
+
+| Corner | vdd - vss (mV pk-pk) | pvdd - pvss (mV pk-pk) | highest pvdd - pvss (V) | pvss - vss, largest (mV) |
+| --- | --- | --- | --- | --- |
+| tt | 3.9 | 153 | 1.860 | 411 |
+| ss_cold | 4.8 | 105 | 1.675 | 304 |
+| ss_hot | 3.7 | 113 | 1.676 | 296 |
+| ff_cold | 5.1 | 159 | 2.041 | 655 |
+| ff_hot | 4.2 | 157 | 2.041 | 421 |
+| limit | 20 | 300 | supply + 0.15 | printed |
+
+These come from `signoff sim signoff/newtrak.toml supply` on this revision at the five corners
+(extracted linear stage and bias, other blocks schematic). At ss_cold and ss_hot the high side
+stays on at out 1.4 V from 1.62 V, so that segment does not switch there. The last column is the
+ground shift between the two domains. It comes in spikes of under 1 ns at each lx edge, when the
+inductor's current moves between the pvdd and pvss pins and the schematic gives the power domain
+little capacitance to the rest. The drawn cell's deep n-well will add some. The nets that cross
+between the domains stay safe through it:
+
+| Net | From, to | Why a bounce between vss and pvss leaves it working |
+| --- | --- | --- |
+| cmp | comparator (vdd, vss) to the drivers' first gates (pvdd, pvss) | full swing, and it changes 2 to 3 ns before the edge whose bounce follows it; the supply bench shows no extra lx edge (the shortest lx interval at ff_cold is the 3.45 ns low-side pulse at out 1.4 V) |
+| sw_en | logic buffer (vdd, vss) to the enable inverters (pvdd, pvss) | static while the buck runs, full swing |
+| ib_drv | bias sink (vss) to the PMOS diode on pvdd | the sink is a current source whose current does not depend on pvdd, and the diode's gate follows pvdd through its 0.5 to 0.7 pF |
+| out, through the anti-ringing switch | lx to out | the switch is off while the buck runs, its gates held at pvss and pvdd, and while it is on the buck is off and nothing bounces |
 
 ## Results
 
