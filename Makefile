@@ -74,6 +74,8 @@ datasheet: venv
 	$(PYTHON) scripts/datasheet_table.py "$(RUN)"
 	$(PYTHON) -m newtrak.plot response build/signoff/linear_stage/spec/bandwidth \
 		doc/figures/response.png "extracted linear stage; bandwidth bench of $(RUN)"
+	$(PYTHON) -m newtrak.plot supply build/signoff/newtrak/spec/supply doc/figures/supply.png \
+		"extracted linear stage and bias, other blocks schematic; supply bench of $(RUN)"
 	$(PYTHON) -m newtrak.plot ofdm $(MODEL_TT) doc/figures/ofdm_tt.png "model at tt; model bench of $(RUN)"
 	$(PYTHON) -m newtrak.plot efficiency $(MODEL_TT) doc/figures/efficiency_tt.png \
 		"model with the tt parameters of the model bench of $(RUN)"

@@ -29,6 +29,9 @@ Block diagram
             POWER STAGE (dead time, anti-ringing switch) ──► lx ──[2.2 uH]──┘
     BIAS (constant gm with a threshold branch, start-up) ──► every block
 
+    vdd, vss ───► linear stage (105 pF vdd - vss), comparator, bias, logic
+    pvdd, pvss ─► power stage (205 pF pvdd - pvss, 205 pF through 3 ohm)
+
 Pins
 ----
 
@@ -41,10 +44,16 @@ Pins
      - Function
    * - vdd
      - supply
-     - 1.8 V rail for every block, 1.62 to 1.98 V
+     - 1.8 V rail for every block but the power stage, 1.62 to 1.98 V
    * - vss
      - ground
-     -
+     - ground of every block but the power stage, and the substrate
+   * - pvdd
+     - supply
+     - the power stage's rail, from the same board supply as vdd through pins of its own
+   * - pvss
+     - ground
+     - the power stage's ground, through pins of its own
    * - env
      - analog in
      - envelope, 0.2 to 0.7 V, from a source of 50 ohm or less
@@ -79,11 +88,16 @@ Operating conditions
      - Typ
      - Max
      - Unit
-   * - Supply vdd
+   * - Supply vdd and pvdd, one board rail
      - 1.62
      - 1.8
      - 1.98
      - V
+   * - Package pin on each of vdd, vss, pvdd and pvss
+     -
+     - 1 nH, 50 mohm
+     -
+     -
    * - Temperature
      - -40
      - 27
@@ -469,6 +483,12 @@ Curves
 
    The same at ff_hot, the corner of the worst tracking error.
 
+.. figure:: figures/supply.png
+
+   Both supply pairs through 1 nH and 50 mohm pins with the buck switching, at the corner whose
+   pvdd - pvss ripples most (supply bench, extracted linear stage and bias, other blocks
+   schematic). The grey lines mark the steps of env.
+
 .. figure:: figures/response.png
 
    Closed-loop response in linear-only mode with the PA load, every corner at out 0.4 and 0.9 V
@@ -484,7 +504,7 @@ Curves
 
 .. figure:: figures/linear_stage_layout.png
 
-   Layout of the linear stage, 267.2 by 330.2 um.
+   Layout of the linear stage, 267.2 by 405.9 um.
 
 .. figure:: figures/comparator_layout.png
 

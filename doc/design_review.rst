@@ -335,3 +335,95 @@ design, DR-28 to DR-33 faults in the plan.
        first, then 2.85 um units of four times the area for the trimmed centre's slope.
      - LVS in ``signoff/comparator.toml``; the ``comparator`` bench at tt before and after
        (window 31.6 mV and trim step 1.57 mV a code both times).
+
+Review of the revised plan and of revision c0f7113
+--------------------------------------------------
+
+One reviewer who had no part in the design read the netlists and benches of revision c0f7113,
+ran operating points of the linear stage and the bias, and ran the tt sine with a package model
+on the supply pins. A second reviewer read the revised plan. DR-34 to DR-36 are faults in the
+landed design, DR-37, DR-38 and DR-40 to DR-42 faults in the plan, and DR-39 and DR-43 faults
+in the first fixes the plan gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-34
+     - serious
+     - HOLD_DR34
+     - HOLD_FIX34
+     - HOLD_COV34
+   * - DR-35
+     - minor
+     - The zout bench's guard against a false operating point (out within 10 mV of 2 env)
+       tripped on honest mismatch, so 4 of the 20 seeded runs gave no gm2.
+     - ZOUT_FIX35
+     - ZOUT_COV35
+   * - DR-36
+     - minor
+     - A failed ``meas`` leaves no vector, so ``if ready_at > 18u`` passed when ready never
+       rose, and the idle, sine, tracking and trim decks printed figures as if the calibration
+       had ended.
+     - Every guarded vector of those decks and of the calibration deck starts at a failing
+       value before its ``meas`` (ready at 1 s, the trim's window edges at 1 A, the idle
+       current at 1 A).
+     - The planted fault ``ready_low`` (ready never raised) fails quiescent_current in
+       ``signoff/newtrak.toml``.
+   * - DR-37
+     - serious
+     - CI had no room for the blocks still to be drawn (40.6 minutes and 200
+       processor-minutes on revision c0f7113).
+     - Cheaper runs (the split deadtime bench, the calibration run stopping at ready, KLU, the
+       trim bench's 20 ns step) and the cores shared among the configurations by their work.
+     - The whole CI run, timed, and the README's processor-minute table.
+   * - DR-38
+     - serious
+     - Every bench fed the IP from an ideal supply and the IP had no decoupling. Through 1 nH
+       pins the shared rail swung from 0.94 to 2.48 V during the sine.
+     - The power stage on its own pins pvdd and pvss with 205 pF of MOS decoupling beside the
+       switches, and 105 pF between vdd and vss at the linear stage's edge. The top's ports are
+       vdd, vss, pvdd, pvss, env, out, lx, en, clk, buck_en and ready.
+     - The ``supply`` bench at every corner and its three rows in ``signoff/newtrak.toml``
+       (vdd - vss 3.7 to 5.1 mV and pvdd - pvss 105 to 159 mV peak to peak, at most 61 mV
+       above the supply, ``signoff sim`` of this revision), and the planted fault
+       ``decoupling_tenth``, which takes pvdd - pvss to 508 mV at ss_hot.
+   * - DR-39
+     - serious
+     - A PMOS follower on out, the first fix for DR-34, is off at the top of the range from
+       1.62 V.
+     - HOLD_FIX39
+     - HOLD_COV39
+   * - DR-40
+     - serious
+     - Without deep n-well, pvss and vss would be one net in the extraction, and the low side's
+       drain diode would inject into the substrate.
+     - Every NMOS of the power stage in a deep n-well on pvdd with its p-well on pvss, and the
+       deep n-well's ring as the collector.
+     - Not covered yet: the power stage is not drawn.
+   * - DR-41
+     - serious
+     - Series resistance large enough to damp the pins' 250 MHz ring would drop 0.2 to 0.8 V at
+       each edge's spike.
+     - The decoupling keeps 0.05 to 0.07 ohm of channel, and a separate branch of 205 pF through
+       3 ohm of res_generic_po damps the ring. The ripple row needed it: without it pvdd - pvss
+       rang 388 mV peak to peak at ff_hot.
+     - The supply bench's rows at every corner.
+   * - DR-42
+     - serious
+     - The CI budget did not add up: 240 processor-minutes in 30 minutes needs all eight cores
+       busy, and the configurations still to come add about 185 processor-minutes.
+     - 240 processor-minutes stays the hard budget, 30 minutes the aim, with the longest runs
+       first and ci_time in pending where the aim is missed.
+     - The whole CI run, timed, and the README's processor-minute table.
+   * - DR-43
+     - minor
+     - ib_drv's PMOS diode sits on pvdd while the bias's sink is on vss, so pvdd's ring would
+       modulate the dead-time starve current.
+     - A pfet_01v8_lvt capacitor of 0.5 to 0.7 pF from the diode's gate to pvdd.
+     - DEAD_COV43

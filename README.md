@@ -627,7 +627,8 @@ signoff/newtrak.toml, three for the comparator's 50 trim runs, one for each of t
 leaves each one's log and time in build/signoff, from which `python3 scripts/cpu_table.py "RUN"` writes the
 processor-time table below.
 `make sim CORNER=ss_hot` runs another corner. Single benches run with
-`signoff sim signoff/newtrak.toml BENCH --corner tt`. The zout bench reads device currents by
+`signoff sim signoff/newtrak.toml BENCH --corner tt`, the rails through the pins with
+`signoff sim signoff/newtrak.toml supply --corner tt`. The zout bench reads device currents by
 name and needs `--schematic`. `make layout-png` renders doc/figures/CELL_layout.png of
 every drawn cell from its GDS with the klayout module of `$PYTHON_EXE`.
 
