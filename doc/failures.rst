@@ -489,3 +489,62 @@ one. The model now drives cmp through one continuous assignment with a rise and 
 which drops a pulse shorter than the delay as the transistors do. The 91 cases and 2258 checks
 pass with either order of the delays, a delay of 600 ns still gives 780 failures, and the planted
 rising-edge sample still gives 779.
+
+Hold drains off out at both ends of the range
+---------------------------------------------
+
+The hold fingers' drains were set by an NMOS follower on out and a PMOS from ``hd`` to the hold
+node, which passes current only from ``hd`` down to ``hold``, while ``hold`` sits at the fingers'
+gate voltage of 0.7 to 0.85 V. At out 0.4 V the follower was off and ``hd`` sat 0.36 V (ff_hot)
+to 0.52 V (ss_cold) above out. At out 1.4 V the PMOS took more than the 10 uA sink and ``hd``
+fell 0.15 V (tt) to 0.32 V (ff_hot) below out. The output NMOS therefore idled at 1.52, 2.39 and
+2.56 mA at out 0.4, 0.9 and 1.4 V at ff_hot (operating points of the ``hold`` deck). A PMOS
+follower on out fails at the top instead. With fixed currents into ``hold`` and ``hd``, the
+current between the two nodes has to change direction across the range, so no pair of passive
+paths serves both ends.
+
+A small servo amplifier now drives the fingers' gates. Two matched 150 kohm res_high_po dividers
+halve ``hd`` and out, an lvt pair at 0.2 to 0.7 V is folded into NMOS sinks on ``nfold`` with
+cascodes on ``vcn``, and the output of an lvt mirror is the hold node itself, so the 2.4 pF there
+is the dominant pole. By hand, the fingers' 3.1 mS into the 5.4 kohm at ``hd`` give 17 from
+``hold`` to ``hd``, the pair gives 21 uS behind the halving at tt, and the loop crosses near 12
+MHz, far below the divider's pole with the pair's gate (140 MHz) and the ``hd`` pole (470 MHz). The
+``hold`` bench measures a crossing of 2.6 to 16 MHz and at least 74 degrees at the five corners and
+five levels, and ``hd`` between 10 mV below and 6.5 mV above out from 0.4 to 1.4 V. A divider on
+``fb`` would have saved the one on out, but its 4.3 kohm halves are of another geometry and belong
+to the gain network, so the out side has its own segments, the same as on ``hd``.
+
+Two limits remain. At the ss corners ``xmhs`` has 0.22 V left at out 1.4 V and leaves
+saturation, so the output NMOS idles at 1.18 mA there against 1.44 mA at 0.9 V (ss_hot).
+Doubling ``xmhb`` and ``xmhs`` moved it only from 1.29 to 1.36 mA at 21 units and was not kept.
+The servo also absorbs the current that ``gn`` returns through ``xrhold`` with only its pair's
+gm, so when out steps from 0.9 to 0.4 V with 8 mA sunk (``trim``, ss_hot), ``hd`` lags out by up
+to 0.1 V for about 0.4 us while ``gn`` settles.
+
+Hold servo offset from its folding sinks
+----------------------------------------
+
+The first cut of the hold servo had sinks of 2/1 um and a pfet_01v8 mirror. On the ten seeds
+at ss_hot and ff_hot ``hd`` sat -20 to +62 mV from out, about 25 mV sigma, because the sinks'
+current mismatch reaches ``hd`` through the pair's 21 uS and the halving. Sinks of 6/4 um cut the
+sinks' share by about three, but at ss_cold the pfet_01v8 mirror's diode then stood 1.39 V below
+vdd, its cascode fell into triode and the systematic offset rose to 17 mV. The mirror is lvt,
+the sinks 6/4 um and the cascodes 3 um wide. ``hd`` now sits -28 to +32 mV from out on the same
+seeds, 13.5 mV sigma, and -10 to +6.5 mV at the five corners without mismatch.
+
+Efficiency at ff_hot with the hold drains at out
+------------------------------------------------
+
+With ``hd`` at out the output stage no longer idles low at out 0.4 V, and the sine's efficiency at
+ff_hot fell from 57.06 % to 56.55 % (``sine``, schematic, 21 units of ``xmhs``), under the plan's
+57 %. With 20 units it gave 56.99 % and with 19 units 57.63 %. ``xmhs`` has 19 units, and the
+final circuit gives 57.54 % at ff_hot. gm2 at out 0.9 V and ss_hot falls from 35.8 to 33.4 mS
+(``zout``), and L_eq there rises from 82 to 88 nH.
+
+Output-impedance guard tripped by mismatch
+------------------------------------------
+
+The ``zout`` bench quit when out sat more than 10 mV from 2 env, to reject the false operating
+point that sits hundreds of mV off. Mismatch alone put seeds 7 and 8 at ss_hot and ff_hot
+10.1 to 14.4 mV off, so 4 of the 20 seeded runs gave no gm2 or idle current. The bound is
+now 50 mV, and all 20 seeded runs give figures.

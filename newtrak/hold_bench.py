@@ -1,9 +1,10 @@
-"""Phase margin of the hold servo, broken at the hold node inside the linear stage.
+"""Phase margin of the hold servo, broken at the hold node inside the linear stage, and the
+hold fingers' drain against out at each level.
 
-The hold node is driven by the drain of xmc and the 10 uA sink, both high impedance, so a
-voltage injection alone would read the loop gain wrong. The fingers' gates are split off the
-node and the loop gain is taken by Middlebrook's double injection (a voltage and then a
-current injected at the split), which holds whatever the impedances on either side.
+The hold node is the servo amplifier's high-impedance output, so a voltage injection alone
+would read the loop gain wrong. The fingers' gates are split off the node and the loop gain is
+taken by Middlebrook's double injection (a voltage and then a current injected at the split),
+which holds whatever the impedances on either side.
 """
 import re
 import sys
@@ -15,7 +16,7 @@ from newtrak import blocks, measure
 from newtrak.post import read_table
 
 DECK = "benches/hold.sp"
-LEVELS = {"0p4": 0.2, "0p9": 0.45, "1p4": 0.7}
+LEVELS = {"0p4": 0.2, "0p65": 0.325, "0p9": 0.45, "1p15": 0.575, "1p4": 0.7}
 HOLD_NETS = ("hold", "xamp_hold")
 SPLIT = "hold_gate"
 MOS = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)(.*)$", re.I)
@@ -48,7 +49,25 @@ def split_netlist(text):
     return "\n".join(out) + "\n", net
 
 
-def control(instance, net):
+def finger_drain(text, net):
+    """The net on the hold fingers' drains, which are the devices gated by the hold node.
+
+    An extraction may name a finger's drain as its source, so the terminal that is not the
+    body is taken.
+    """
+    drains = set()
+    for line in text.splitlines():
+        match = MOS.match(line)
+        if match and match.group(3).lower() == net:
+            drain, source, body = (match.group(i).lower() for i in (2, 4, 5))
+            drains |= {drain, source} - {body}
+    if len(drains) != 1:
+        raise blocks.BlockError(f"the hold fingers' drains are on {sorted(drains) or 'no net'}, "
+                                "not on one net")
+    return drains.pop()
+
+
+def control(instance, net, drain):
     """Two AC runs from one operating point: voltage injected, then current."""
     source = f"v.{instance}.vinject"
     current = f"i.{instance}.iinject"
@@ -58,6 +77,7 @@ def control(instance, net):
         "set num_threads=1",
         "op",
         'echo "out_v = $&v(out)"',
+        f'echo "hd_v = $&v({instance}.{drain})"',
         "ac dec 100 10k 10g",
         f"let tv = -{back} / {forward}",
         "set voltage_plot = $curplot",
@@ -83,19 +103,23 @@ def main():
     try:
         _, netlist, folder = blocks.environment()
         text, net = split_netlist(Path(netlist).read_text())
+        drain = finger_drain(text, SPLIT)
         split = folder / "cells_split.spice"
         split.write_text(text)
         instance = "xlinear.xamp" if net == "hold" else "xlinear"
         for level, envelope in LEVELS.items():
             run = folder / f"out{level}"
             found = blocks.run(DECK, run, netlist=split,
-                               control=[f"alter venv dc = {envelope}", *control(instance, net)])
-            out = blocks.need(found, ["out_v"], DECK)["out_v"]
+                               control=[f"alter venv dc = {envelope}",
+                                        *control(instance, net, drain)])
+            levels = blocks.need(found, ["out_v", "hd_v"], DECK)
+            out = levels["out_v"]
             if abs(out - 2 * envelope) > 0.05:
                 raise blocks.BlockError(f"out {out:.3f} V at env {envelope} V, not 2 env")
             frequency, real, imaginary = read_table(run / "hold_loop.dat", 3).T
             crossings = measure.phase_margins(frequency, real + 1j * imaginary)
             figures[f"hold_out_v_out{level}"] = out
+            figures[f"hold_hd_out_mv_out{level}"] = 1e3 * (levels["hd_v"] - out)
             figures[f"hold_pm_deg_out{level}"] = min(margin for _, margin in crossings)
             figures[f"hold_f_unity_mhz_out{level}"] = crossings[0][0] / 1e6
             figures[f"hold_gain_db_10khz_out{level}"] = 20 * np.log10(abs(real[0] + 1j * imaginary[0]))

@@ -44,6 +44,11 @@ COLUMNS = {
         ("pmos_full_drive_ma_out1p4", "PMOS drive at 1.4 V (mA)"),
     ],
     "hold": [
+        ("hold_hd_out_mv_out0p4", "hd - out 0.4 V (mV)"),
+        ("hold_hd_out_mv_out0p65", "hd - out 0.65 V (mV)"),
+        ("hold_hd_out_mv_out0p9", "hd - out 0.9 V (mV)"),
+        ("hold_hd_out_mv_out1p15", "hd - out 1.15 V (mV)"),
+        ("hold_hd_out_mv_out1p4", "hd - out 1.4 V (mV)"),
         ("hold_pm_deg_out0p4", "PM 0.4 V (deg)"),
         ("hold_pm_deg_out0p9", "PM 0.9 V (deg)"),
         ("hold_pm_deg_out1p4", "PM 1.4 V (deg)"),
@@ -102,7 +107,8 @@ TITLES = {
     "zout": "Output stage at 16 MHz, linear-only mode, no DC load (zout, schematic)",
     "transfer": "Static error out - 2 env and DC loop gain, linear-only mode, idle and with the PA load "
                 "(transfer, schematic)",
-    "hold": "Hold servo of the output NMOS, broken at the hold node (hold, schematic)",
+    "hold": "Hold fingers' drains against out, and the hold servo broken at the hold node "
+            "(hold, schematic)",
     "comparator": "Comparator, 4 mV/ns ramp, code 16 (comparator, schematic)",
     "stability": "Loop gain, linear-only mode, 24 pF only (stability, schematic)",
     "startup": "Bias start-up from a supply ramp (startup, schematic)",

@@ -33,16 +33,29 @@ xccab gn gp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, gn follows 0.92 to 
 xrhold gn hold vss sky130_fd_pr__res_high_po w=0.35 l=148 $ 148 kohm at tt (155 kohm drawn in eight segments), about 0.3 us with the coupling cap, so gn is back at its idle level 2 us after ready
 
 * hold fingers
-* four output fingers carry Iq x 4/30 with their drains near out, so drain-induced
+* four output fingers carry Iq x 4/30 with their drains at out, so drain-induced
 * threshold shift moves them as it moves the output nmos
 xmhb ib_hold ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ l=1 holds the copy ratio as hd moves with out
-xmhs hd ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=168 nf=42 ad=25.52 as=25.52 pd=189.72 ps=189.72 $ 21 units, Iq about 1.6 mA at tt; efficiency at ff_hot sets the top
+xmhs hd ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=152 nf=38 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ 19 units, Iq 1.7 to 1.9 mA at tt; 57 % efficiency at ff_hot sets the top now that Iq no longer dips at 0.4 V
 xmh hd hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 4 fingers of the output nmos
-xmfo vdd out sf vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, sf about 0.7 V below out
-xmfk sf nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc hold sf hd hd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8 ad=7.25 as=7.25 pd=57.8 ps=57.8 $ weak inversion, lifts hd back to within 0.1 V of out
-xmhk hold nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA through xmc, the rest of xmhs flows in the fingers
-xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, dominant pole of the hold loop
+
+* hold servo
+* no follower serves 0.4 to 1.4 V from 1.62 V, so a small amplifier compares hd with out
+* through matched halving dividers and drives the fingers' gates
+xrdh1 hd hdh vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm, 2 to 3 % of the fingers' current at out 1.4 V; pole with the pair's gate near 140 MHz
+xrdh2 hdh vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrdo1 out outh vss sky130_fd_pr__res_high_po w=0.35 l=150 $ the same segments as the hd divider, so the two ratios match when interdigitated
+xrdo2 outh vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+xmst st ib_la vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter-width unit, 1.8 to 5.6 uA over the corners
+xmsa sa hdh st st sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 to 0.7 V in, as the main pair; 14 to 28 uS
+xmsb so outh st st sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsk1 sa nfold vss vss sky130_fd_pr__nfet_01v8 l=4 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 4.5 to 7.2 uA, above the tail; l=4 because their mismatch reaches hd through the pair's small gm
+xmsk2 so nfold vss vss sky130_fd_pr__nfet_01v8 l=4 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsc1 sm vcn sa vss sky130_fd_pr__nfet_01v8 l=0.3 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ folding nodes at 0.12 to 0.26 V
+xmsc2 hold vcn so vss sky130_fd_pr__nfet_01v8 l=0.3 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsm1 sm sm vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so the diode's drop leaves its cascode saturated at ss_cold
+xmsm2 hold sm vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF, dominant pole; hold to hd gains 17, so with the dividers and the pair the loop crosses near 10 MHz at tt, well under the 140 MHz divider pole
 
 * output devices parked while the bias is off
 xmok ok ib_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=32 nf=8 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 4 copies, ok high once ib_hold flows, so no port for en is needed

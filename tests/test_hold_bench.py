@@ -4,14 +4,15 @@ from newtrak import blocks, hold_bench
 
 SCHEMATIC = """.subckt linear_amplifier vdd vss out hold_out
 xmh hd hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4
-xmc hold sf hd hd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8
-xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmsm2 hold sm vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1
+xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 .ends
 """
 
 EXTRACTED = """.subckt linear_stage vdd vss out
-XM374 vss xamp_hold xamp_hd vss sky130_fd_pr__nfet_01v8 l=0.15 nf=4 w=16
-XM12 xamp_hold xamp_sf xamp_hd xamp_hd sky130_fd_pr__pfet_01v8 l=0.15 nf=8 w=40
+XM374 vss xamp_hold xamp_hd vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2 w=8
+XM375 xamp_hd xamp_hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2 w=8
+XM12 xamp_hold xamp_sm vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=2
 .ends
 """
 
@@ -30,9 +31,31 @@ def test_extracted_hold_net_is_found_by_its_gates():
     text, net = hold_bench.split_netlist(EXTRACTED)
     assert net == "xamp_hold"
     assert text.splitlines()[1].split()[2] == hold_bench.SPLIT
-    assert text.splitlines()[2].split()[1] == "xamp_hold"
+    assert text.splitlines()[2].split()[2] == hold_bench.SPLIT
+    assert text.splitlines()[3].split()[1] == "xamp_hold"
 
 
 def test_netlist_without_hold_gates_fails():
     with pytest.raises(blocks.BlockError):
         hold_bench.split_netlist(SCHEMATIC.replace("xmh hd hold", "xmh hd gn"))
+
+
+def test_finger_drain_in_the_schematic():
+    text, _ = hold_bench.split_netlist(SCHEMATIC)
+    assert hold_bench.finger_drain(text, hold_bench.SPLIT) == "hd"
+
+
+def test_finger_drain_when_extraction_swaps_drain_and_source():
+    text, _ = hold_bench.split_netlist(EXTRACTED)
+    assert hold_bench.finger_drain(text, hold_bench.SPLIT) == "xamp_hd"
+
+
+def test_fingers_on_two_drain_nets_fail():
+    text, _ = hold_bench.split_netlist(EXTRACTED.replace("XM375 xamp_hd", "XM375 xamp_hd2"))
+    with pytest.raises(blocks.BlockError):
+        hold_bench.finger_drain(text, hold_bench.SPLIT)
+
+
+def test_no_fingers_fail():
+    with pytest.raises(blocks.BlockError):
+        hold_bench.finger_drain(SCHEMATIC, hold_bench.SPLIT)
