@@ -356,15 +356,21 @@ in the first fixes the plan gave.
      - Covered by
    * - DR-34
      - serious
-     - HOLD_DR34
-     - HOLD_FIX34
-     - HOLD_COV34
+     - At out 0.4 V the NMOS follower that set the hold fingers' drains was off, so they sat
+       0.36 V (ff_hot) to 0.52 V (ss_cold) above out, and the output NMOS idled at 1.52 mA
+       against 2.40 mA at 0.9 V (ff_hot).
+     - A servo amplifier sees ``hd`` and out through matched halving dividers and drives the
+       hold node, so the drains sit at out at every level (``doc/failures.rst``). ``xmhs`` is cut
+       to 19 units so the ff_hot sine keeps 57 %, and gm2 and L_eq in pending quote their worst
+       level.
+     - ``hold`` at every corner by ``make corners``: ``hd`` - out at 0.4, 0.65, 0.9, 1.15 and
+       1.4 V and the loop's phase margin; ``zout``'s idle currents and L_eq at each level.
    * - DR-35
      - minor
      - The zout bench's guard against a false operating point (out within 10 mV of 2 env)
        tripped on honest mismatch, so 4 of the 20 seeded runs gave no gm2.
-     - ZOUT_FIX35
-     - ZOUT_COV35
+     - The bound is 50 mV, which the false state breaks by far. All 20 seeded runs give figures.
+     - ``zout`` on 10 seeds at ss_hot and ff_hot by ``make corners``.
    * - DR-36
      - minor
      - A failed ``meas`` leaves no vector, so ``if ready_at > 18u`` passed when ready never
@@ -397,8 +403,8 @@ in the first fixes the plan gave.
      - serious
      - A PMOS follower on out, the first fix for DR-34, is off at the top of the range from
        1.62 V.
-     - HOLD_FIX39
-     - HOLD_COV39
+     - The servo of DR-34 in place of any follower, so no path has to hand over.
+     - As DR-34.
    * - DR-40
      - serious
      - Without deep n-well, pvss and vss would be one net in the extraction, and the low side's
@@ -426,4 +432,5 @@ in the first fixes the plan gave.
      - ib_drv's PMOS diode sits on pvdd while the bias's sink is on vss, so pvdd's ring would
        modulate the dead-time starve current.
      - A pfet_01v8_lvt capacitor of 0.5 to 0.7 pF from the diode's gate to pvdd.
-     - DEAD_COV43
+     - ``deadtime`` at ff_cold (1.07 ns from the low side to the high side, 1.34 ns the other
+       way, schematic, ``signoff sim`` of this revision) and the supply bench at ff_cold.
