@@ -585,3 +585,21 @@ The ``zout`` bench quit when out sat more than 10 mV from 2 env, to reject the f
 point that sits hundreds of mV off. Mismatch alone put seeds 7 and 8 at ss_hot and ff_hot
 10.1 to 14.4 mV off, so 4 of the 20 seeded runs gave no gm2 or idle current. The bound is
 now 50 mV, and all 20 seeded runs give figures.
+
+Hold servo's margin lost to its wiring
+--------------------------------------
+
+The first drawing of the hold servo put its sinks and cascodes at the far end of the ``bias_n``
+row and its mirror and tail at the far end of ``bias_p``, with its inner nets on trunks at the
+left edge. Its bars then ran about 140 um back to those trunks, and the extracted stage carried
+95 fF of wiring on ``sm``, 59 fF on ``st``, 50 fF each on ``sa`` and ``so`` and 24 to 29 fF on the
+divider taps. The ``hold`` bench gave 57.4 degrees at worst at tt, ss_hot and ff_hot (ff_hot, out
+1.4 V), against 75.7 degrees on the schematic. With the wiring of one group of nets at a time taken
+out of the extracted netlist, ``sm`` cost 8 to 9 degrees, the taps 5, ``sa`` and ``so`` 3 and
+``st`` 2 (tt and ff_hot).
+
+The servo now has three rows of its own above its dividers, and its inner nets run on trunks over
+those rows beside the devices, so each carries 12 to 28 fF. The worst margin is 63.8 degrees at
+those corners (ss_hot, out 0.9 V) and 60.9 degrees over all five (ff_cold, out 1.4 V). About 6
+degrees of the difference from the schematic stay when the wiring of every servo net is taken
+out, so they come from elsewhere in the extracted stage.

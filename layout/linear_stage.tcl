@@ -23,12 +23,17 @@ set mos_table {
   xmpc3  pfet_01v8_lvt   96  0.5  16 m1     vcp    top1
   xmpc4  pfet_01v8_lvt   96  0.5  16 gp     vcp    top2
   xmhb   pfet_01v8_lvt   8   1    2  ib_hold ib_hold vdd
-  xmhs   pfet_01v8_lvt   168 1    42 hd     ib_hold vdd
+  xmhs   pfet_01v8_lvt   152 1    38 hd     ib_hold vdd
   xmh    nfet_01v8       16  0.15 4  hd     hold   vss
-  xmfo   nfet_01v8       4   0.5  1  vdd    out    sf
-  xmfk   nfet_01v8       2   0.5  1  sf     nbias  vss
-  xmc    pfet_01v8       40  0.15 8  hold   sf     hd
-  xmhk   nfet_01v8       2   0.5  1  hold   nbias  vss
+  xmst   pfet_01v8_lvt   1   0.5  1  st     ib_la  vdd
+  xmsa   pfet_01v8_lvt   4   1    1  sa     hdh    st
+  xmsb   pfet_01v8_lvt   4   1    1  so     outh   st
+  xmsk1  nfet_01v8       6   4    1  sa     nfold  vss
+  xmsk2  nfet_01v8       6   4    1  so     nfold  vss
+  xmsc1  nfet_01v8       3   0.3  1  sm     vcn    sa
+  xmsc2  nfet_01v8       3   0.3  1  hold   vcn    so
+  xmsm1  pfet_01v8_lvt   2   2    1  sm     sm     vdd
+  xmsm2  pfet_01v8_lvt   2   2    1  hold   sm     vdd
   xmok   pfet_01v8_lvt   32  1    8  ok     ib_hold vdd
   xmokn  nfet_01v8       0.42 8   1  ok     vdd    vss
   xmokp  pfet_01v8       0.84 0.15 1 okb    ok     vdd
@@ -61,6 +66,10 @@ set res_table {
   xr2    1p41 17.6  2  fb    vss
   xrzp   1p41 2.0   1  zp    out
   xrhold 0p35 148   8  gn    hold
+  xrdh1  0p35 143.2 8  hd    hdh
+  xrdh2  0p35 143.2 8  hdh   vss
+  xrdo1  0p35 143.2 8  out   outh
+  xrdo2  0p35 143.2 8  outh  vss
   xrs    5p73 1.74  1  sense out
   xrr    5p73 1.74  1  sref  out
 }
@@ -69,7 +78,7 @@ set res_table {
 set cap_table {
   xccab  31.6 31.6 gn   gp
   xccp   34   34   gp   zp
-  xchold 20   20   hold vss
+  xchold 35   35   hold vss
 }
 
 set ports {vdd vss env out outs ib_la ib_hold cal sense sref}
@@ -79,7 +88,8 @@ read_tables
 
 # floorplan, bottom row first
 set rows {}
-lappend rows [list caps cap {xccab xccp xchold}]
+lappend rows [list caps cap {xccab xccp}]
+lappend rows [list hold_cap cap {xchold}]
 
 set chain {}
 for {set i 1} {$i <= [lindex $res(xrhold) 2]} {incr i} { lappend chain [list xrhold $i] }
@@ -92,8 +102,7 @@ lappend rows [list switch_n n vss [concat [rep [fingers xsp1] {xsp1 1}] [rep [fi
 lappend rows [list fold n vss [concat {{dummy xmn1 1}} [abba xmn1 xmn2 6] \
   {{dummy xmn1 1} gap {dummy xmnc1 1}} [abba xmnc1 xmnc2 4] {{dummy xmnc1 1}}]]
 
-lappend rows [list bias_n n vss {{xmnb 1} {xmnf 1} {xmnvcn 1} {xmnvcp 1} {xmfk 1} {xmhk 1} {xmfo 1} \
-  {xmokn 1} {xmoki 1} {xmparkn 1} {xin 1}}]
+lappend rows [list bias_n n vss {{xmnb 1} {xmnf 1} {xmnvcn 1} {xmnvcp 1} {xmokn 1} {xmoki 1} {xmparkn 1} {xin 1}}]
 
 set half [expr {[fingers xmno] / 2}]
 lappend rows [list out_n n vss [concat {{dummy xmno 1} {xmn 1}} [rep $half {xmno 1}] \
@@ -114,7 +123,22 @@ lappend rows [list bias_p p vdd [concat {{dummy xmpb 1} {xmpb 1} {xmpn 1} {xmpf 
   [units_of xmpt 4] {{dummy xmpt 1} gap {xmpvcp 1} gap {dummy xmhs 1}} \
   [units_of xmhb 1] [units_of xmhs 5] [units_of xmok 1] {{dummy xmhs 1}}]]
 
-lappend rows [list hold_p p hd [rep [fingers xmc] {xmc 1}]]
+# hold servo dividers, the hd and out sides interleaved segment by segment in chain order
+set segments {{dummy xrdh1}}
+foreach name {xrdh1 xrdh2} {
+  for {set i 1} {$i <= [lindex $res($name) 2]} {incr i} {
+    lappend segments [list $name $i] [list [string map {xrdh xrdo} $name] $i]
+  }
+}
+lappend segments {dummy xrdh1}
+lappend rows [list dividers res $segments]
+set packed_rows {dividers}
+
+# hold servo, its pair in a well of its own tied to the tail
+lappend rows [list servo_pair p st {{dummy xmsa 1} {xmsa 1} {xmsb 1} {dummy xmsa 1}}]
+lappend rows [list servo_n n vss {{dummy xmsk1 1} {xmsk1 1} {xmsk2 1} {dummy xmsk1 1} gap \
+  {dummy xmsc1 1} {xmsc1 1} {xmsc2 1} {dummy xmsc1 1}}]
+lappend rows [list servo_p p vdd {{dummy xmsm1 1} {xmsm1 1} {xmsm2 1} {dummy xmsm1 1} gap {xmst 1}}]
 
 # input pair, common centroid over two rows sharing the tail well
 set a [units_of xmi1 4]
@@ -126,6 +150,11 @@ lappend rows [list pair_upper p tail [list {dummy xmi1 1} [lindex $b 2] [lindex 
 set decap {}
 foreach name {xmdc1 xmdc2 xmdc3 xmdc4} { lappend decap [rep 13 [list $name 8]] }
 lappend rows [list decap decap $decap]
+
+# The servo's inner nets run on trunks over its own rows, this far from the rows' start. Drawn at
+# the far end of the bias rows with trunks at the left edge, their wiring took 5 to 7 degrees more
+# of the servo's phase margin.
+set inner_trunks {hdh 2.0 outh 3.6 st 5.2 sa 6.8 so 8.4 sm 10.0}
 
 start_cell linear_stage
 draw_rows

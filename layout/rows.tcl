@@ -146,6 +146,39 @@ proc near_last {nets {end last}} {
   if {$end eq "first"} { return [concat [lreverse $near] $far] }
   return [concat $far $near]
 }
+# bars that do not overlap share a track, so a long chain of segments needs few tracks
+proc add_packed_bars {row net_points} {
+  set spans {}
+  foreach item $net_points {
+    lassign $item net xs
+    if {[info exists ::trunk($net)]} {
+      lassign $::trunk($net) tx tw
+      lappend xs [expr {$tx - $tw / 2 - 0.3}]
+      if {$tx > $::x_start} { lappend xs [expr {$tx + $tw / 2 + 0.3}] }
+    }
+    set xs [lsort -real $xs]
+    lappend spans [list $net [expr {[lindex $xs 0] - 0.4}] [expr {[lindex $xs end] + 0.4}]]
+  }
+  set ends {}
+  set tracks {}
+  foreach span [lsort -real -index 1 $spans] {
+    lassign $span net x0 x1
+    set k 0
+    while {$k < [llength $ends] && [lindex $ends $k] + 0.5 > $x0} { incr k }
+    if {$k == [llength $ends]} { lappend ends $x1; lappend tracks [list $net]; continue }
+    lset ends $k $x1
+    lset tracks $k [concat [lindex $tracks $k] [list $net]]
+  }
+  foreach track $tracks {
+    set height 0
+    foreach net $track {
+      set ::bar($row,$net) [list $::y [expr {$::y + [bar_height $net]}]]
+      lappend ::bar_order($row) $net
+      set height [expr {max($height, [bar_height $net])}]
+    }
+    set ::y [expr {$::y + $height + 0.5}]
+  }
+}
 proc bar_height {net} { return [expr {[lsearch $::wide_nets $net] >= 0 ? 3.5 : 0.6}] }
 
 proc draw_mos_row {row kind body items} {
@@ -265,10 +298,26 @@ proc draw_res_row {row items} {
     lappend lower $bottom; lappend upper $top
     set hmax [expr {max($hmax, $l + 4.16)}]
   }
-  foreach net [lsort -unique $lower] { add_bar $row.below $net [bar_height $net] }
-  set yr [expr {$::y + 0.8}]
-  set ::y [expr {$yr + $hmax + 1.0}]
-  foreach net [lsort -unique $upper] { add_bar $row.above $net [bar_height $net] }
+  if {[info exists ::packed_rows] && [lsearch $::packed_rows $row] >= 0} {
+    # segment centres of each net
+    set x $::x_start
+    foreach segment $segments {
+      lassign $segment wname l top bottom
+      set w [expr {[string map {p .} $wname] + 0.0}]
+      lappend at(below,$bottom) [expr {$x + $w / 2}]
+      lappend at(above,$top) [expr {$x + $w / 2}]
+      set x [expr {$x + $w + 1.6}]
+    }
+    add_packed_bars $row.below [lmap {key xs} [array get at below,*] { list [string range $key 6 end] $xs }]
+    set yr [expr {$::y + 0.8}]
+    set ::y [expr {$yr + $hmax + 1.0}]
+    add_packed_bars $row.above [lmap {key xs} [array get at above,*] { list [string range $key 6 end] $xs }]
+  } else {
+    foreach net [lsort -unique $lower] { add_bar $row.below $net [bar_height $net] }
+    set yr [expr {$::y + 0.8}]
+    set ::y [expr {$yr + $hmax + 1.0}]
+    foreach net [lsort -unique $upper] { add_bar $row.above $net [bar_height $net] }
+  }
 
   set x $::x_start
   foreach segment $segments {

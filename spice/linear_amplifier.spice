@@ -42,10 +42,38 @@ xmh hd hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=3.48 as=3.48 pd=
 * hold servo
 * no follower serves 0.4 to 1.4 V from 1.62 V, so a small amplifier compares hd with out
 * through matched halving dividers and drives the fingers' gates
-xrdh1 hd hdh vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm, 2 to 3 % of the fingers' current at out 1.4 V; pole with the pair's gate near 140 MHz
-xrdh2 hdh vss vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrdo1 out outh vss sky130_fd_pr__res_high_po w=0.35 l=150 $ the same segments as the hd divider, so the two ratios match when interdigitated
-xrdo2 outh vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrdh1_1 hd xrdh1_1 vss sky130_fd_pr__res_high_po w=0.35 l=17.9 $ 150 kohm in eight drawn segments, 17.9 um so that with eight heads the total stays 150 kohm
+xrdh1_2 xrdh1_1 xrdh1_2 vss sky130_fd_pr__res_high_po w=0.35 l=17.9 $ 2 to 3 % of the fingers' current at out 1.4 V; pole with the pair's gate near 140 MHz
+xrdh1_3 xrdh1_2 xrdh1_3 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh1_4 xrdh1_3 xrdh1_4 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh1_5 xrdh1_4 xrdh1_5 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh1_6 xrdh1_5 xrdh1_6 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh1_7 xrdh1_6 xrdh1_7 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh1_8 xrdh1_7 hdh vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh2_1 hdh xrdh2_1 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh2_2 xrdh2_1 xrdh2_2 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh2_3 xrdh2_2 xrdh2_3 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh2_4 xrdh2_3 xrdh2_4 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh2_5 xrdh2_4 xrdh2_5 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh2_6 xrdh2_5 xrdh2_6 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh2_7 xrdh2_6 xrdh2_7 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdh2_8 xrdh2_7 vss vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo1_1 out xrdo1_1 vss sky130_fd_pr__res_high_po w=0.35 l=17.9 $ the same segments as the hd divider, so the two ratios match when interdigitated
+xrdo1_2 xrdo1_1 xrdo1_2 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo1_3 xrdo1_2 xrdo1_3 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo1_4 xrdo1_3 xrdo1_4 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo1_5 xrdo1_4 xrdo1_5 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo1_6 xrdo1_5 xrdo1_6 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo1_7 xrdo1_6 xrdo1_7 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo1_8 xrdo1_7 outh vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo2_1 outh xrdo2_1 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo2_2 xrdo2_1 xrdo2_2 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo2_3 xrdo2_2 xrdo2_3 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo2_4 xrdo2_3 xrdo2_4 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo2_5 xrdo2_4 xrdo2_5 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo2_6 xrdo2_5 xrdo2_6 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo2_7 xrdo2_6 xrdo2_7 vss sky130_fd_pr__res_high_po w=0.35 l=17.9
+xrdo2_8 xrdo2_7 vss vss sky130_fd_pr__res_high_po w=0.35 l=17.9
 xmst st ib_la vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter-width unit, 1.8 to 5.6 uA over the corners
 xmsa sa hdh st st sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 to 0.7 V in, as the main pair; 14 to 28 uS
 xmsb so outh st st sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
