@@ -504,7 +504,7 @@ Curves
 
 .. figure:: figures/linear_stage_layout.png
 
-   Layout of the linear stage, 267.2 by 405.9 um.
+   Layout of the linear stage, 261.6 by 500.8 um.
 
 .. figure:: figures/comparator_layout.png
 

@@ -364,7 +364,9 @@ in the first fixes the plan gave.
        to 19 units so the ff_hot sine keeps 57 %, and gm2 and L_eq in pending quote their worst
        level.
      - ``hold`` at every corner by ``make corners``: ``hd`` - out at 0.4, 0.65, 0.9, 1.15 and
-       1.4 V and the loop's phase margin; ``zout``'s idle currents and L_eq at each level.
+       1.4 V (-10.0 to +7.8 mV over the eleven corners) and the loop's phase margin (at least
+       74.1 degrees on the schematic, 63.8 on the extracted stage at tt, ss_hot and ff_hot);
+       ``zout``'s idle currents and L_eq at each level.
    * - DR-35
      - minor
      - The zout bench's guard against a false operating point (out within 10 mV of 2 env)
