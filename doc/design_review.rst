@@ -381,8 +381,11 @@ in the first fixes the plan gave.
      - Every guarded vector of those decks and of the calibration deck starts at a failing
        value before its ``meas`` (ready at 1 s, the trim's window edges at 1 A, the idle
        current at 1 A).
-     - The planted fault ``ready_low`` (ready never raised) fails quiescent_current in
-       ``signoff/newtrak.toml``.
+     - A scratch copy with ready held low in the RTL: the idle deck stops with "not ready
+       before the window" and the calibration deck's figure is voided, so neither row is met
+       (``signoff sim`` at tt of this revision). signoff itself voids every figure that rests on
+       a failed measure, so such a copy errs rather than fails, and a planted fault, which needs
+       a row to go from met to missed, cannot stand on it.
    * - DR-37
      - serious
      - CI had no room for the blocks still to be drawn (40.6 minutes and 200

@@ -603,3 +603,31 @@ those rows beside the devices, so each carries 12 to 28 fF. The worst margin is 
 those corners (ss_hot, out 0.9 V) and 60.9 degrees over all five (ff_cold, out 1.4 V). About 6
 degrees of the difference from the schematic stay when the wiring of every servo net is taken
 out, so they come from elsewhere in the extracted stage.
+
+Hold servo's slow start and the class-AB bench
+----------------------------------------------
+
+The first whole run with the servo hold stopped the model bench at ss_cold and ss_hot: the
+``classab`` bench read a supply step of 2.28 mA for the 8 mA triangle, past the class-B bound of
+2.2 mA, so the class-AB law had no fit. The bench took the idle current 1.5 to 2 us after the
+supply ramp began, and at ss_cold the stage then drew 0.91 mA against the 2.6 mA it settles to.
+The servo's tail is a quarter unit of ib_la, 1.8 uA at ss_cold, which slews the 2.4 pF hold node
+at about 0.35 V/us, and gn follows through its coupling network, so the stage reaches its idle
+current only about 6 us after the ramp. A tail four times as large brought the hold node up in
+1.2 us, but the pair then left weak inversion and ``hd`` sat 30 mV under out at ff_hot
+against 10 mV, so it was not kept. The bench now starts its triangle at 7 us and takes the idle
+current from 6.5 to 7 us. The calibration's first trial comes 5 us after en, when the stage has
+settled even at ss_cold, the slowest corner (trim bench at ss_cold, seed 4: the supply current
+within 0.3 % of its final value 4.5 us after en).
+
+Trim residual on other mismatch draws
+-------------------------------------
+
+The devices added in this revision changed the draw of every device on each seed, and the trim
+row then failed on 3 of its 50 runs (``newtrak:spec:dc_current_trimmed`` in
+``signoff/pending``). At ss_cold seeds 4 and 8 the comparator's offset lies beyond the end of
+the trim range and the search ends at code 0, and at ff_cold seed 8 the search leaves 0.4 mA at
+out 0.9 V that it cannot see. Over the 50 runs the untrimmed centre spreads 1.13 mA sigma, so the
+plus or minus 24 mV range covers only about 2.1 sigma, and the trimmed centre still spreads 0.11
+to 0.17 mA sigma at tt and ff. The earlier draws had passed with 0.436 mA at worst. The row needs
+a wider range and a smaller untrimmed offset, not a luckier draw.
