@@ -392,7 +392,8 @@ in the first fixes the plan gave.
        processor-minutes on revision c0f7113).
      - Cheaper runs (the split deadtime bench, the calibration run stopping at ready, KLU, the
        trim bench's 20 ns step) and the cores shared among the configurations by their work.
-     - The whole CI run, timed, and the README's processor-minute table.
+     - The whole CI run, timed, and the README's processor-minute table (b810c94: 20.9
+       minutes on 8 cores and 91.4 processor-minutes without the build).
    * - DR-38
      - serious
      - Every bench fed the IP from an ideal supply and the IP had no decoupling. Through 1 nH
@@ -401,9 +402,9 @@ in the first fixes the plan gave.
        switches, and 105 pF between vdd and vss at the linear stage's edge. The top's ports are
        vdd, vss, pvdd, pvss, env, out, lx, en, clk, buck_en and ready.
      - The ``supply`` bench at every corner and its three rows in ``signoff/newtrak.toml``
-       (vdd - vss 3.7 to 5.1 mV and pvdd - pvss 105 to 159 mV peak to peak, at most 61 mV
-       above the supply, ``signoff sim`` of this revision), and the planted fault
-       ``decoupling_tenth``, which takes pvdd - pvss to 508 mV at ss_hot.
+       (vdd - vss 3.5 to 6.1 mV and pvdd - pvss 107 to 163 mV peak to peak, at most 72 mV
+       above the supply, clean-clone CI run of b810c94), and the planted fault
+       ``decoupling_tenth``, which takes pvdd - pvss to 454 to 796 mV in the same run.
    * - DR-39
      - serious
      - A PMOS follower on out, the first fix for DR-34, is off at the top of the range from
@@ -423,7 +424,7 @@ in the first fixes the plan gave.
        each edge's spike.
      - The decoupling keeps 0.05 to 0.07 ohm of channel, and a separate branch of 205 pF through
        3 ohm of res_generic_po damps the ring. The ripple row needed it: without it pvdd - pvss
-       rang 388 mV peak to peak at ff_hot.
+       rang 422 mV peak to peak at ff_hot.
      - The supply bench's rows at every corner.
    * - DR-42
      - serious
@@ -431,7 +432,7 @@ in the first fixes the plan gave.
        busy, and the configurations still to come add about 185 processor-minutes.
      - 240 processor-minutes stays the hard budget, 30 minutes the aim, with the longest runs
        first and ci_time in pending where the aim is missed.
-     - The whole CI run, timed, and the README's processor-minute table.
+     - The whole CI run, timed, and the README's processor-minute table (as DR-37).
    * - DR-43
      - minor
      - ib_drv's PMOS diode sits on pvdd while the bias's sink is on vss, so pvdd's ring would

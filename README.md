@@ -76,7 +76,7 @@ its mirror's output is the hold node itself, whose 2.4 pF is the servo's dominan
 PMOS idles at about 1.9 mA at tt and 1.5 to 2.2 mA over the corners (zout, out 0.9 V), and
 carries the quiescent current plus the stage's mean output current, which the buck and the trim
 keep near zero. The bias gives ib_hold from 9 units of its output mirror against 8 for the others,
-which raises gm2 at ss_hot for the OFDM row's margin while ff_hot stays at 57.6 % on the sine.
+which raises gm2 at ss_hot for the OFDM row's margin while ff_hot stays at 57.7 % on the sine.
 The DC sink capacity is the quiescent current. Larger sinks reach the NMOS only through the
 coupling capacitor, for times short against the hold's time constant, which covers the PA capacitance, the inductor's ripple
 and the handover from calibration. The hold fingers, the servo amplifier and the hold node's
@@ -126,7 +126,7 @@ The power stage has supply pins of its own, pvdd and pvss. The high side's turn-
 rail from 0.94 to 2.48 V. Inside the cell, 205 pF of nfet_01v8 gates (2560 units of 5/2 um, 0.05
 to 0.07 ohm of channel in parallel) sit between pvdd and pvss. With the two pins they form a
 tank near 250 MHz at about 3.1 ohm, so a second bank of the same size through 3 ohm of
-res_generic_po damps it. Without that branch pvdd - pvss rang 388 mV peak to peak at ff_hot
+res_generic_po damps it. Without that branch pvdd - pvss rang 422 mV peak to peak at ff_hot
 (`doc/failures.rst`). The linear stage carries 105 pF of the same gates between vdd and vss
 along its top edge, because its supply current steps by a few mA at every switching edge. The
 kit gives its 1.8 V models for gate voltages up to 1.95 V. At ff (1.98 V) the decoupling's
@@ -143,14 +143,14 @@ by about 0.5 mV and efficiency not at all.
 
 | Corner | vdd - vss (mV pk-pk) | pvdd - pvss (mV pk-pk) | highest pvdd - pvss (V) | pvss - vss, largest (mV) |
 | --- | --- | --- | --- | --- |
-| tt | 3.9 | 153 | 1.860 | 411 |
-| ss_cold | 4.8 | 105 | 1.675 | 304 |
-| ss_hot | 3.7 | 113 | 1.676 | 296 |
-| ff_cold | 5.1 | 159 | 2.041 | 655 |
-| ff_hot | 4.2 | 157 | 2.041 | 421 |
+| tt | 4.0 | 163 | 1.872 | 430 |
+| ss_cold | 6.1 | 107 | 1.675 | 327 |
+| ss_hot | 3.9 | 112 | 1.676 | 265 |
+| ff_cold | 3.5 | 161 | 2.042 | 663 |
+| ff_hot | 4.4 | 145 | 2.040 | 437 |
 | limit | 20 | 300 | supply + 0.15 | printed |
 
-These come from `signoff sim signoff/newtrak.toml supply` on this revision at the five corners
+These come from the supply bench of the clean-clone CI run of b810c94 at the five corners
 (extracted linear stage and bias, other blocks schematic). At ss_cold and ss_hot the high side
 stays on at out 1.4 V from 1.62 V, so that segment does not switch there. The last column is the
 ground shift between the two domains. It comes in spikes of under 1 ns at each lx edge, when the
@@ -160,7 +160,7 @@ between the domains stay safe through it:
 
 | Net | From, to | Why a bounce between vss and pvss leaves it working |
 | --- | --- | --- |
-| cmp | comparator (vdd, vss) to the drivers' first gates (pvdd, pvss) | full swing, and it changes 2 to 3 ns before the edge whose bounce follows it; the supply bench shows no extra lx edge (the shortest lx interval at ff_cold is the 3.45 ns low-side pulse at out 1.4 V) |
+| cmp | comparator (vdd, vss) to the drivers' first gates (pvdd, pvss) | full swing, and it changes 2 to 3 ns before the edge whose bounce follows it; the supply bench shows no extra lx edge (the shortest lx interval is 3.36 ns at ff_cold, the low-side pulse at out 1.4 V, in the CI run above) |
 | sw_en | logic buffer (vdd, vss) to the enable inverters (pvdd, pvss) | static while the buck runs, full swing |
 | ib_drv | bias sink (vss) to the PMOS diode on pvdd | the sink is a current source whose current does not depend on pvdd, and the diode's gate follows pvdd through its 0.5 to 0.7 pF |
 | out, through the anti-ringing switch | lx to out | the switch is off while the buck runs, its gates held at pvss and pvdd, and while it is on the buck is off and nothing bounces |
@@ -179,41 +179,50 @@ schematic", because two of the four cells are not extracted there.
 
 | Row | Limit | tt | Worst (corner) | Bench | State |
 | --- | --- | --- | --- | --- | --- |
-| RMS tracking error, 1 MHz sine | at most 30 mV | 19.1 mV | 19.9 mV (ff_hot) | sine | met |
+| RMS tracking error, 1 MHz sine | at most 30 mV | 19.1 mV | 20.4 mV (ff_hot) | sine | met |
 | Best-fit delay, 1 MHz sine | under 25 ns | 2.1 ns | 3.0 ns (ss_cold) | sine | met |
-| Efficiency, 1 MHz sine | at least 55 % | 62.5 % | 57.3 % (ff_hot) | sine | met |
-| DC current after trim, worst of out 0.4, 0.9 and 1.4 V | at most 0.5 mA | 0.28 mA (seed 7) | 0.44 mA (ff_cold, seed 1) | trim | met on 50 runs |
-| DC current at mid-scale code, worst of the three levels | printed | 1.37 mA (seed 9) | 0.06 to 1.85 mA over the 50 runs | trim | printed |
+| Efficiency, 1 MHz sine | at least 55 % | 62.5 % | 57.7 % (ff_hot) | sine | met |
+| DC current after trim, worst of out 0.4, 0.9 and 1.4 V | at most 0.5 mA | 0.32 mA (seed 8) | 1.04 mA (ss_cold, seed 4) | trim | missed on 3 of 50 runs (signoff/pending) |
+| DC current at mid-scale code, worst of the three levels | printed | 2.15 mA (seed 4) | 0.04 to 3.16 mA over the 50 runs | trim | printed |
 | Calibration time | at most 20 us | 16.0 us | 16.0 us | calibration | met |
-| Quiescent current | at most 4 mA at tt | 3.42 mA | | idle | met |
-| Bandwidth, 0.4 and 0.9 V out | at least 10 MHz (stretch 20) | 73.0 MHz | 43.8 MHz (ss_cold, 0.9 V) | bandwidth | met |
-| Phase margin, every crossing, 0.4, 0.9 and 1.4 V out | at least 50 deg | 61.1 deg | 56.3 deg (ff_hot, 0.9 V) | stability | met |
+| Quiescent current | at most 4 mA at tt | 3.28 mA | | idle | met |
+| Bandwidth, 0.4 and 0.9 V out | at least 10 MHz (stretch 20) | 76.9 MHz | 44.4 MHz (ss_cold, 0.9 V) | bandwidth | met |
+| Phase margin, every crossing, 0.4, 0.9 and 1.4 V out | at least 50 deg | 63.5 deg | 52.9 deg (ff_hot, 1.4 V) | stability | met |
 | Bias settling after the ramp, every output | at most 5 us | 0.33 us | 0.58 us (ss_cold) | startup | met |
-| RMS tracking error, OFDM-like envelope | at most 28 mV | 21.0 mV | 24.5 mV (ss_hot) | model | met |
-| Efficiency, OFDM-like envelope | stretch, at least 50 % | 52.1 % | 45.9 % (ff_hot) | model | stretch missed at ff_cold and ff_hot and printed |
-| Model against transistors, 1 MHz sine efficiency | at most 4 points | 0.06 points | 1.54 points (ss_cold) | model | met |
+| RMS tracking error, OFDM-like envelope | at most 28 mV | 20.3 mV | 24.6 mV (ss_hot) | model | met |
+| Efficiency, OFDM-like envelope | stretch, at least 50 % | 53.9 % | 48.0 % (ff_hot) | model | stretch missed at ff_cold and ff_hot and printed |
+| Model against transistors, 1 MHz sine efficiency | at most 4 points | 1.57 points | 1.57 points (tt) | model | met |
 | Failures of the logic bench | 0 | 0 of 2258 checks | | logic | met |
 | Unknown outputs after reset | 0 | 0 | | reset | met |
 | Routing, DRC and antenna violations | 0 | 0 | | flow | met |
 | Setup and hold slack with a 5 % derate, slow corner | at least 0 | 97.6 and 0.81 ns | | flow | met |
 | Setup and hold slack with a 5 % derate, fast corner | at least 0 | 99.1 and 0.23 ns | | flow | met |
+| vdd - vss through the pins, buck switching (project row) | at most 20 mV peak to peak | 4.0 mV | 6.1 mV (ss_cold) | supply | met |
+| pvdd - pvss through the pins, buck switching (project row) | at most 300 mV peak to peak | 163 mV | 163 mV (tt) | supply | met |
+| Highest pvdd - pvss above the corner's supply (project row) | at most 150 mV | 72 mV | 72 mV (tt) | supply | met |
 
-The figures are those of the whole CI run on a clean clone of revision bb54e60 (`bash .ci/run`
-with an empty HOME and shared/ beside it), which ended SIGNOFF PASS for signoff/newtrak.toml,
-signoff/linear_stage.toml and signoff/bias.toml and SIGNOFF OPEN for signoff/comparator.toml,
-whose failing items all stand in signoff/pending, and exit 0. It took 12.6 minutes on 8 cores and
-76.0 processor-minutes, build included. Two earlier whole runs of this work's last commits gave the
-same figures in 8.2 and 11.1 minutes, so the time varies by half from run to run here. The trim rows are the worst of 10 fixed seeds a corner.
+The figures are those of the whole CI run on a clean clone of revision b810c94 (`bash .ci/run`
+with an empty HOME and shared/ beside it), which ended SIGNOFF PASS for signoff/linear_stage.toml
+and signoff/bias.toml and SIGNOFF OPEN for signoff/newtrak.toml and signoff/comparator.toml,
+whose failing items all stand in signoff/pending, and exit 0. It took 20.9 minutes on 8 cores and
+91.4 processor-minutes without the build. The run before it, of 0a32ff4, failed: the class-AB
+bench read the stage before the hold servo had settled, which stopped the model bench at ss_cold
+and ss_hot (`doc/failures.rst`). The trim rows are the worst of 10 fixed seeds a corner. In
+signoff/newtrak.toml the trim row is missed on 3 of its 50 runs (1.04 mA at worst, ss_cold seed
+4), and it stands in signoff/pending with its analysis. The earlier runs of this design had met it
+on other draws of the same distributions, so it is a margin that was never there, not a change
+of the circuit.
 The drawn linear stage's own configuration gives DRC clean in KLayout's deck and Magic's, LVS
-matched, and bandwidth_extracted of 43.8 MHz at worst (ss_cold, 0.9 V out; limit 10, stretch
+matched, and bandwidth_extracted of 44.4 MHz at worst (ss_cold, 0.9 V out; limit 10, stretch
 20). The drawn bias's gives DRC and LVS clean, start-up within 0.58 us and its four currents
-within their bounds (ib_la 7.14 to 14.9 uA, ib_hold 9.98 to 14.7 uA, ib_comp and ib_drv 8.47 to
-12.3 uA). The planted faults were caught in the same run: the feed mirror drawn as one copy takes
-the model's OFDM error at ss_hot to 32.2 mV, the threshold loop's kick on the wrong node and the
-start-up kick on the wrong side each fail bias_startup, the comparator sampled on the rising edge
-gives 779 failures of the logic bench, the PMOS replica's gate on gn fails LVS, and xo4 drawn on
-the feed mirror's gate takes ib_drv to 6.64 uA at ss_cold. The wire on the comparator's o1 is
-not caught, because its delay rows already fail on the clean cell (signoff/pending).
+within their bounds. The planted faults were caught in the same run: the power stage's
+decoupling and its damping branch at a tenth of their size take pvdd - pvss to 454 to 796 mV
+peak to peak, the feed mirror drawn as one copy takes the model's OFDM error at ss_hot to 32.8
+mV, the threshold loop's kick on the wrong node and the start-up kick on the wrong side each fail
+bias_startup, the comparator sampled on the rising edge gives 779 failures of the logic bench, the
+PMOS replica's gate on gn fails LVS, and xo4 drawn on the feed mirror's gate takes ib_drv to 6.64
+uA at ss_cold. The wire on the comparator's o1 is not caught, because its delay rows already fail
+on the clean cell (signoff/pending).
 doc/datasheet.rst is the IP's reference manual, with every row over the corners and its source,
 generated from that run by `make datasheet`. After that run only documents, figures and the
 reasons in signoff/pending changed.
@@ -238,44 +247,47 @@ run named in it. A bench's figure is the sum of its runs' times, each run on one
 totals are each configuration's user and system time. The model bench runs its block
 simulations in two lanes but counts as one of signoff's jobs, so a run can have more
 simulations than cores, and each run's time then exceeds its processor time, which is why the
-benches add up to more than the total. The run before this revision's (1c93080) took 40.2 minutes
-and 219.6 processor-minutes. This revision's bench changes (the deadtime bench split into three
-decks, the calibration bench stopping once ready rises, KLU on the sine, idle and tracking
-benches, the trim bench's 20 ns step) cut 3 to 74 % off single runs at tt, which accounts for
-only part of the difference. The rest was not traced.
+benches add up to more than the total. The run of bb54e60 took 12.6 minutes and 76.0
+processor-minutes with the build. This revision adds the supply bench at five corners (10.3
+processor-minutes) and its planted fault (20.2), whose runs with a tenth of the decoupling take
+up to 4.2 minutes each, because the step follows a ring several times larger, and that fault's
+five runs in one job end the newtrak configuration's run. A fault row at one corner, as the
+feed-mirror fault has, would take most of it away.
 
 <!-- cpu:begin -->
-Processor time of the clean-clone CI run of bb54e60, from `python3 scripts/cpu_table.py`.
+Processor time of the clean-clone CI run of b810c94, from `python3 scripts/cpu_table.py`.
 
 | Configuration | Phase | Bench | Runs | Processor-minutes | Longest run (min) |
 | --- | --- | --- | --- | --- | --- |
-| bias | spec | startup | 10 | 0.6 | 0.2 |
-| bias | faults | bias_mirror_gate | 11 | 1.0 | 0.4 |
-| comparator | spec | comparator | 5 | 4.2 | 1.0 |
-| comparator | spec | trim | 50 | 20.4 | 0.6 |
-| comparator | faults | comparator_o1_wire | 6 | 3.3 | 1.0 |
-| linear_stage | spec | bandwidth | 10 | 0.5 | 0.1 |
-| linear_stage | faults | replica_gate | 1 | 0.1 | 0.1 |
+| bias | spec | startup | 10 | 0.4 | 0.1 |
+| bias | faults | bias_mirror_gate | 11 | 0.7 | 0.3 |
+| comparator | spec | comparator | 5 | 3.9 | 0.9 |
+| comparator | spec | trim | 50 | 19.0 | 0.5 |
+| comparator | faults | comparator_o1_wire | 6 | 3.9 | 1.1 |
+| linear_stage | spec | bandwidth | 10 | 1.3 | 0.5 |
+| linear_stage | faults | replica_gate | 1 | 0.2 | 0.2 |
 | newtrak | spec | bandwidth | 10 | 0.2 | 0.0 |
-| newtrak | spec | calibration | 5 | 0.7 | 0.2 |
-| newtrak | spec | flow | 1 | 1.7 | 1.7 |
-| newtrak | spec | idle | 1 | 0.2 | 0.2 |
-| newtrak | spec | logic | 1 | 0.9 | 0.9 |
-| newtrak | spec | model | 5 | 30.0 | 8.2 |
+| newtrak | spec | calibration | 5 | 0.6 | 0.1 |
+| newtrak | spec | flow | 1 | 1.5 | 1.5 |
+| newtrak | spec | idle | 1 | 0.1 | 0.1 |
+| newtrak | spec | logic | 1 | 0.7 | 0.7 |
+| newtrak | spec | model | 5 | 29.2 | 8.2 |
 | newtrak | spec | reset | 1 | 0.0 | 0.0 |
-| newtrak | spec | sine | 5 | 12.1 | 3.3 |
-| newtrak | spec | stability | 15 | 0.5 | 0.1 |
+| newtrak | spec | sine | 5 | 13.1 | 3.5 |
+| newtrak | spec | stability | 15 | 0.4 | 0.0 |
 | newtrak | spec | startup | 10 | 0.1 | 0.0 |
-| newtrak | spec | trim | 50 | 18.7 | 0.5 |
-| newtrak | faults | cmp_sample_edge | 2 | 0.9 | 0.5 |
-| newtrak | faults | feed_mirror | 2 | 3.8 | 2.5 |
+| newtrak | spec | supply | 5 | 10.3 | 3.0 |
+| newtrak | spec | trim | 50 | 17.0 | 0.5 |
+| newtrak | faults | cmp_sample_edge | 2 | 0.8 | 0.4 |
+| newtrak | faults | decoupling_tenth | 6 | 20.2 | 8.4 |
+| newtrak | faults | feed_mirror | 2 | 3.8 | 2.4 |
 | newtrak | faults | startup_kick | 11 | 0.3 | 0.1 |
 | newtrak | faults | threshold_kick | 11 | 0.3 | 0.1 |
 
-- bias: 0.8 minutes of wall time and 0.6 processor-minutes in all
-- comparator: 9.6 minutes of wall time and 21.7 processor-minutes in all
-- linear_stage: 0.9 minutes of wall time and 0.6 processor-minutes in all
-- newtrak: 11.7 minutes of wall time and 52.3 processor-minutes in all
+- bias: 0.6 minutes of wall time and 0.5 processor-minutes in all
+- comparator: 9.1 minutes of wall time and 20.1 processor-minutes in all
+- linear_stage: 1.9 minutes of wall time and 1.4 processor-minutes in all
+- newtrak: 19.9 minutes of wall time and 69.4 processor-minutes in all
 <!-- cpu:end -->
 
 ### Calibration logic
