@@ -278,3 +278,37 @@ on o1 cannot be caught while the delay rows fail. These stand in signoff/pending
 wider trim range, a sixth bit or a larger step with the residual's slope kept small, after which
 attempt 3's lead can enter the whole circuit on the drawn cell, whose delay is then close to the
 first schematic's.
+
+The trim row on the whole circuit
+---------------------------------
+
+``dc_current_trimmed`` in ``signoff/newtrak.toml`` asks for at most 0.5 mA on each of its 50
+seeded runs. On the clean-clone CI runs of 0a32ff4 and b810c94, whose added devices changed every
+device's draw, 3 runs missed: ss_cold seed 4 (code 0, 1.04 mA at out 1.4 V), ss_cold seed 8
+(code 0, 0.62 mA at 1.4 V) and ff_cold seed 8 (code 5, 0.57 mA at 0.4 V). The untrimmed centre
+spreads 1.13 mA sigma, so the plus or minus 24 mV range covers about 2.1 sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - Attempt
+     - Change
+     - Result
+     - Run
+   * - 1
+     - The trim DAC's units (and the 16 that centre the range) 1.5 um wide instead of 1 um, so the
+       step is 2.4 mV at sense and the range plus or minus 36 mV; the hysteresis and bias units as
+       before. The mismatch draws stay those of the CI run, because no device was added.
+     - On the 20 runs at ss_cold and ff_cold, 2 still miss: ss_cold seed 4 at 0.64 mA (code 0,
+       -0.14 mA at out 0.9 V, -0.64 mA at 1.4 V) and ff_cold seed 8 at 0.54 mA (code 7). ss_cold
+       seed 8 falls to 0.41 mA but sits 0.39 mA off at out 0.9 V, where the search ran. Seed 8
+       leaves +0.37 to +0.39 mA at out 0.9 V at both cold corners, which is a term the search
+       cannot see (the replicas are disconnected while it runs), not the range.
+     - ``trim`` at ss_cold and ff_cold on 10 seeds, a scratch copy of 5e86109 (schematic
+       comparator, extracted linear stage and bias).
+
+Not landed: a wider range alone leaves the row missed. The next attempts go after the term the
+search cannot see on seed 8 (the replicas' idle currents against the output devices', and the
+sense's offset between cal high and cal low) and the slope of the centre over the output range
+on seed 4, with the wider range.
