@@ -312,3 +312,12 @@ Not landed: a wider range alone leaves the row missed. The next attempts go afte
 search cannot see on seed 8 (the replicas' idle currents against the output devices', and the
 sense's offset between cal high and cal low) and the slope of the centre over the output range
 on seed 4, with the wider range.
+
+The zout bench measures that term on its own seeds: the sense output at zero injected current
+with cal low, less the same with cal high, divided by the DC sense gain. On the 10 seeds at
+ss_hot and at ff_hot of ``make corners`` on 0a32ff4 it is +0.149 and +0.135 mA on average, with
+0.075 and 0.095 mA sigma and 0.29 mA at worst. The average matches by hand the current the output
+PMOS gives the stage's own loads in that bench, which its replica counts and the search cannot
+see: about 105 uA into the gain network at out 0.9 V, about 42 uA into the comparator's dividers
+through the sense resistors, and 3 uA into the hold servo's divider. No run has yet confirmed
+that split.
