@@ -73,7 +73,7 @@ NMOS follower on out is off at 0.4 V, a PMOS one needs its source above the supp
 so the servo compares `hd` with out through two matched 150 kohm res_high_po halving dividers,
 with an lvt pair at 0.2 to 0.7 V folded onto the amplifier's own sink and cascode biases, and
 its mirror's output is the hold node itself, whose 2.4 pF is the servo's dominant pole. The output
-PMOS idles at about 1.9 mA at tt and 1.5 to 2.2 mA over the corners (zout, out 0.9 V), and
+PMOS idles at about 1.9 mA at tt and 1.5 to 2.3 mA over the corners (zout, out 0.9 V), and
 carries the quiescent current plus the stage's mean output current, which the buck and the trim
 keep near zero. The bias gives ib_hold from 9 units of its output mirror against 8 for the others,
 which raises gm2 at ss_hot for the OFDM row's margin while ff_hot stays at 57.7 % on the sine.
