@@ -437,6 +437,6 @@ in the first fixes the plan gave.
      - minor
      - ib_drv's PMOS diode sits on pvdd while the bias's sink is on vss, so pvdd's ring would
        modulate the dead-time starve current.
-     - A pfet_01v8_lvt capacitor of 0.5 to 0.7 pF from the diode's gate to pvdd.
+     - A pfet_01v8_lvt capacitor of 0.75 pF from the diode's gate to pvdd.
      - ``deadtime`` at ff_cold (1.07 ns from the low side to the high side, 1.34 ns the other
        way, schematic, ``signoff sim`` of this revision) and the supply bench at ff_cold.

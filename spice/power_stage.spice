@@ -21,7 +21,7 @@ xien2 enb en pvdd pvss power_stage_inv wn=0.42 wp=0.84
 
 * delay bias
 xpd ib_drv ib_drv pvdd pvdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the usual consumer diode, more headroom for the bias sink
-xcib pvdd ib_drv pvdd pvdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 to 0.7 pF, lvt so its channel is inverted at the diode's gate; ib_drv rides pvdd's ring while the sink stays on vss, so the starve current holds
+xcib pvdd ib_drv pvdd pvdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.75 pF at the diode's 1.2 to 1.35 V of gate drive over the corners; ib_drv rides pvdd's ring while the sink stays on vss, so the starve current holds
 xpc nbias ib_drv pvdd pvdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnd nbias nbias pvss pvss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

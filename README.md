@@ -131,7 +131,7 @@ res_generic_po damps it. Without that branch pvdd - pvss rang 422 mV peak to pea
 along its top edge, because its supply current steps by a few mA at every switching edge. The
 kit gives its 1.8 V models for gate voltages up to 1.95 V. At ff (1.98 V) the decoupling's
 gates, like the switches', are already past that, and the pins' ring adds about 60 mV at the
-edges. A small MOS capacitor (0.5 to 0.7 pF) from ib_drv to pvdd makes the dead-time mirror's gate
+edges. A small MOS capacitor (0.75 pF) from ib_drv to pvdd makes the dead-time mirror's gate
 follow pvdd's ring, so the starve current holds.
 
 The `supply` bench feeds all four supply pins through 1 nH and 50 mohm each from one board
@@ -162,7 +162,7 @@ between the domains stay safe through it:
 | --- | --- | --- |
 | cmp | comparator (vdd, vss) to the drivers' first gates (pvdd, pvss) | full swing, and it changes 2 to 3 ns before the edge whose bounce follows it; the supply bench shows no extra lx edge (the shortest lx interval is 3.36 ns at ff_cold, the low-side pulse at out 1.4 V, in the CI run above) |
 | sw_en | logic buffer (vdd, vss) to the enable inverters (pvdd, pvss) | static while the buck runs, full swing |
-| ib_drv | bias sink (vss) to the PMOS diode on pvdd | the sink is a current source whose current does not depend on pvdd, and the diode's gate follows pvdd through its 0.5 to 0.7 pF |
+| ib_drv | bias sink (vss) to the PMOS diode on pvdd | the sink is a current source whose current does not depend on pvdd, and the diode's gate follows pvdd through its 0.75 pF |
 | out, through the anti-ringing switch | lx to out | the switch is off while the buck runs, its gates held at pvss and pvdd, and while it is on the buck is off and nothing bounces |
 
 ## Results
