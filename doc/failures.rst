@@ -631,3 +631,13 @@ out 0.9 V that it cannot see. Over the 50 runs the untrimmed centre spreads 1.13
 plus or minus 24 mV range covers only about 2.1 sigma, and the trimmed centre still spreads 0.11
 to 0.17 mA sigma at tt and ff. The earlier draws had passed with 0.436 mA at worst. The row needs
 a wider range and a smaller untrimmed offset, not a luckier draw.
+
+A planted fault that signoff could not count
+--------------------------------------------
+
+The first whole run of the supply work carried a planted fault that held ready low in the RTL,
+meant to show that the idle deck's guard now stops on a measure that never fired. It was not
+counted as caught: signoff voids every figure that rests on a failed measure, so the row went
+from met to unmeasured, not to missed, and a fault needs a missed row. The same copy was run by
+hand instead, and the idle deck stopped with "not ready before the window" (recorded under DR-36
+in ``doc/design_review.rst``). The fault and its patch were removed.
