@@ -393,7 +393,8 @@ in the first fixes the plan gave.
      - Cheaper runs (the split deadtime bench, the calibration run stopping at ready, KLU, the
        trim bench's 20 ns step) and the cores shared among the configurations by their work.
      - The whole CI run, timed, and the README's processor-minute table (b810c94: 20.9
-       minutes on 8 cores and 91.4 processor-minutes without the build).
+       minutes on 8 cores and 91.4 processor-minutes without the build; 5ee2e25: 24.8 and
+       108.0).
    * - DR-38
      - serious
      - Every bench fed the IP from an ideal supply and the IP had no decoupling. Through 1 nH

@@ -204,8 +204,10 @@ schematic", because two of the four cells are not extracted there.
 The figures are those of the whole CI run on a clean clone of revision b810c94 (`bash .ci/run`
 with an empty HOME and shared/ beside it), which ended SIGNOFF PASS for signoff/linear_stage.toml
 and signoff/bias.toml and SIGNOFF OPEN for signoff/newtrak.toml and signoff/comparator.toml,
-whose failing items all stand in signoff/pending, and exit 0. It took 20.9 minutes on 8 cores and
-91.4 processor-minutes without the build. The run before it, of 0a32ff4, failed: the class-AB
+whose failing items all stand in signoff/pending, and exit 0. The last whole run, of 5ee2e25
+(documents, pending reasons and one size comment changed since), ended the same way with all 206
+figures of signoff/newtrak.toml identical, in 24.8 minutes on 8 cores and 108.0
+processor-minutes without the build (20.9 minutes and 91.4 processor-minutes for b810c94). The run before it, of 0a32ff4, failed: the class-AB
 bench read the stage before the hold servo had settled, which stopped the model bench at ss_cold
 and ss_hot (`doc/failures.rst`). The trim rows are the worst of 10 fixed seeds a corner. In
 signoff/newtrak.toml the trim row is missed on 3 of its 50 runs (1.04 mA at worst, ss_cold seed
@@ -248,46 +250,46 @@ totals are each configuration's user and system time. The model bench runs its b
 simulations in two lanes but counts as one of signoff's jobs, so a run can have more
 simulations than cores, and each run's time then exceeds its processor time, which is why the
 benches add up to more than the total. The run of bb54e60 took 12.6 minutes and 76.0
-processor-minutes with the build. This revision adds the supply bench at five corners (10.3
-processor-minutes) and its planted fault (20.2), whose runs with a tenth of the decoupling take
-up to 4.2 minutes each, because the step follows a ring several times larger, and that fault's
+processor-minutes with the build. This revision adds the supply bench at five corners (13.4
+processor-minutes in the run of 5ee2e25) and its planted fault (25.7), whose runs with a tenth
+of the decoupling take up to 5.5 minutes each, because the step follows a ring several times larger, and that fault's
 five runs in one job end the newtrak configuration's run. A fault row at one corner, as the
 feed-mirror fault has, would take most of it away.
 
 <!-- cpu:begin -->
-Processor time of the clean-clone CI run of b810c94, from `python3 scripts/cpu_table.py`.
+Processor time of the clean-clone CI run of 5ee2e25, from `python3 scripts/cpu_table.py`.
 
 | Configuration | Phase | Bench | Runs | Processor-minutes | Longest run (min) |
 | --- | --- | --- | --- | --- | --- |
 | bias | spec | startup | 10 | 0.4 | 0.1 |
-| bias | faults | bias_mirror_gate | 11 | 0.7 | 0.3 |
-| comparator | spec | comparator | 5 | 3.9 | 0.9 |
-| comparator | spec | trim | 50 | 19.0 | 0.5 |
-| comparator | faults | comparator_o1_wire | 6 | 3.9 | 1.1 |
-| linear_stage | spec | bandwidth | 10 | 1.3 | 0.5 |
+| bias | faults | bias_mirror_gate | 11 | 1.0 | 0.4 |
+| comparator | spec | comparator | 5 | 5.0 | 1.1 |
+| comparator | spec | trim | 50 | 20.9 | 0.6 |
+| comparator | faults | comparator_o1_wire | 6 | 5.1 | 1.5 |
+| linear_stage | spec | bandwidth | 10 | 1.7 | 0.9 |
 | linear_stage | faults | replica_gate | 1 | 0.2 | 0.2 |
 | newtrak | spec | bandwidth | 10 | 0.2 | 0.0 |
-| newtrak | spec | calibration | 5 | 0.6 | 0.1 |
-| newtrak | spec | flow | 1 | 1.5 | 1.5 |
+| newtrak | spec | calibration | 5 | 0.7 | 0.2 |
+| newtrak | spec | flow | 1 | 2.1 | 2.1 |
 | newtrak | spec | idle | 1 | 0.1 | 0.1 |
-| newtrak | spec | logic | 1 | 0.7 | 0.7 |
-| newtrak | spec | model | 5 | 29.2 | 8.2 |
+| newtrak | spec | logic | 1 | 0.8 | 0.8 |
+| newtrak | spec | model | 5 | 37.1 | 10.5 |
 | newtrak | spec | reset | 1 | 0.0 | 0.0 |
-| newtrak | spec | sine | 5 | 13.1 | 3.5 |
-| newtrak | spec | stability | 15 | 0.4 | 0.0 |
+| newtrak | spec | sine | 5 | 13.7 | 3.8 |
+| newtrak | spec | stability | 15 | 0.5 | 0.1 |
 | newtrak | spec | startup | 10 | 0.1 | 0.0 |
-| newtrak | spec | supply | 5 | 10.3 | 3.0 |
-| newtrak | spec | trim | 50 | 17.0 | 0.5 |
-| newtrak | faults | cmp_sample_edge | 2 | 0.8 | 0.4 |
-| newtrak | faults | decoupling_tenth | 6 | 20.2 | 8.4 |
-| newtrak | faults | feed_mirror | 2 | 3.8 | 2.4 |
-| newtrak | faults | startup_kick | 11 | 0.3 | 0.1 |
-| newtrak | faults | threshold_kick | 11 | 0.3 | 0.1 |
+| newtrak | spec | supply | 5 | 13.4 | 3.5 |
+| newtrak | spec | trim | 50 | 19.1 | 0.5 |
+| newtrak | faults | cmp_sample_edge | 2 | 0.9 | 0.5 |
+| newtrak | faults | decoupling_tenth | 6 | 25.7 | 10.5 |
+| newtrak | faults | feed_mirror | 2 | 4.4 | 2.8 |
+| newtrak | faults | startup_kick | 11 | 0.4 | 0.1 |
+| newtrak | faults | threshold_kick | 11 | 0.4 | 0.1 |
 
 - bias: 0.6 minutes of wall time and 0.5 processor-minutes in all
-- comparator: 9.1 minutes of wall time and 20.1 processor-minutes in all
-- linear_stage: 1.9 minutes of wall time and 1.4 processor-minutes in all
-- newtrak: 19.9 minutes of wall time and 69.4 processor-minutes in all
+- comparator: 10.6 minutes of wall time and 23.1 processor-minutes in all
+- linear_stage: 1.8 minutes of wall time and 1.4 processor-minutes in all
+- newtrak: 23.8 minutes of wall time and 83.1 processor-minutes in all
 <!-- cpu:end -->
 
 ### Calibration logic
